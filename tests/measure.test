@@ -1,0 +1,227 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc write_case {name text} {
+    makeFile $text $name
+}
+
+# least-squares line
+
+test fit-known {slope and intercept of an exact line} -body {
+    lassign [measure::fit {-2 -1 0 1 2} {-17 -7 3 13 23}] slope intercept
+    list [near $slope 10.0 1e-12] [near $intercept 3.0 1e-12]
+} -result {1 1}
+
+test fit-negative {a falling line keeps its sign} -body {
+    lindex [measure::fit {0 1 2} {4 2 0}] 0
+} -result -2.0
+
+test fit-short {one point is not a line} -body {
+    measure::fit {1} {2}
+} -returnCodes error -match glob -result {*two points*}
+
+test fit-flat-x {equal x values fail} -body {
+    measure::fit {1 1 1} {1 2 3}
+} -returnCodes error -match glob -result {*same*}
+
+test fit-garbled {a word among the values fails} -body {
+    measure::fit {0 1 2} {0 oops 2}
+} -returnCodes error -match glob -result {*not a number*}
+
+# linearity
+
+# The residual pattern {+a -2a +a} is orthogonal to the line, so the fit stays
+# at slope 10 and the worst residual is 2a over a full scale of 10 * 2.
+test linearity-known {worst residual in percent of the fitted span} -body {
+    set result [measure::linearity {-1 0 1} {-9.9 -0.2 10.1} 2]
+    list [near [dict get $result slope] 10.0 1e-9] \
+        [near [dict get $result linearity_pct] 1.0 1e-9]
+} -result {1 1}
+
+test linearity-span {full scale follows the span, not the point count} -body {
+    set result [measure::linearity {-1 0 1} {-9.9 -0.2 10.1} 4]
+    near [dict get $result linearity_pct] 0.5 1e-9
+} -result 1
+
+test linearity-negative-slope {a falling transfer is judged on its size} -body {
+    set result [measure::linearity {-1 0 1} {10.1 -0.2 -9.9} 2]
+    near [dict get $result linearity_pct] 1.0 1e-9
+} -result 1
+
+# Both patterns are orthogonal to the line, so the slope stays 10 and the
+# worst residual (2 against 1) is found on either side.
+test linearity-worst-either-side {the worst of two unequal bumps, both orders} -body {
+    set xs {-3 -2 -1 0 1 2 3}
+    set found {}
+    foreach pattern {{1 -2 1 0 0.5 -1 0.5} {0.5 -1 0.5 0 1 -2 1}} {
+        set ys [lmap x $xs residual $pattern {expr {10.0 * $x + $residual}}]
+        lappend found [near [dict get [measure::linearity $xs $ys 6] linearity_pct] [expr {200.0 / 60.0}] 1e-9]
+    }
+    set found
+} -result {1 1}
+
+test linearity-flat {no slope fails} -body {
+    measure::linearity {0 1 2} {5 5 5} 2
+} -returnCodes error -match glob -result {*no slope*}
+
+# staircase
+
+test increasing-yes {strictly rising codes} -body {
+    measure::strictly_increasing {4 9 15 22}
+} -result 1
+
+test increasing-repeat {a repeated code is not rising} -body {
+    measure::strictly_increasing {4 9 9 22}
+} -result 0
+
+test increasing-dip-early {a dip at the start} -body {
+    measure::strictly_increasing {9 4 15 22}
+} -result 0
+
+test increasing-dip-late {a dip at the end} -body {
+    measure::strictly_increasing {4 9 22 15}
+} -result 0
+
+test increasing-falling {a falling staircase} -body {
+    measure::strictly_increasing {22 15 9 4}
+} -result 0
+
+test increasing-garbled {a missing reading fails} -body {
+    measure::strictly_increasing {4 {} 15}
+} -returnCodes error -match glob -result {*not a number*}
+
+test code-count {levels above half the supply} -body {
+    measure::thermometer_code {1.19 1.2 0.61 0.59 0.0} 1.2
+} -result 3
+
+test code-garbled {an unread level fails} -body {
+    measure::thermometer_code {1.2 x 0.0} 1.2
+} -returnCodes error -match glob -result {*not a number*}
+
+# trim shifts
+
+proc trim_rows {gain lsb offset {wide_step_at -1}} {
+    set rows {}
+    set shift [expr {-15.5 * $lsb}]
+    for {set code 0} {$code < 32} {incr code} {
+        if {$code > 0} {
+            set shift [expr {$shift + ($code == $wide_step_at ? 2.0 * $lsb : $lsb)}]
+        }
+        lappend rows [list $code 0 [expr {$offset + $gain * $shift}]]
+        set shift_of($code) $shift
+    }
+    foreach vin {-30 30} {
+        lappend rows [list 16 $vin [expr {$offset + $gain * ($shift_of(16) + $vin)}]]
+    }
+    return $rows
+}
+
+test trim-known {uniform steps give the ideal span} -body {
+    set result [measure::trim_shifts [trim_rows 10.0 2.83 -40.0]]
+    list [near [dict get $result low_mv] -43.865 1e-9] \
+        [near [dict get $result high_mv] 43.865 1e-9] \
+        [near [dict get $result step_mv] 2.83 1e-9] \
+        [dict get $result monotonic] \
+        [near [dict get $result gain_ps_per_mv] 10.0 1e-9]
+} -result {1 1 1 1 1}
+
+test trim-gain-scale {the shift is input-referred, so the gain divides out} -body {
+    set result [measure::trim_shifts [trim_rows 5.0 2.83 0.0]]
+    near [dict get $result high_mv] 43.865 1e-9
+} -result 1
+
+test trim-wide-step-low {a wide step near code 0 is the worst} -body {
+    set result [measure::trim_shifts [trim_rows 10.0 2.0 0.0 2]]
+    near [dict get $result step_mv] 4.0 1e-9
+} -result 1
+
+test trim-wide-step-high {a wide step near code 31 is the worst} -body {
+    set result [measure::trim_shifts [trim_rows 10.0 2.0 0.0 30]]
+    near [dict get $result step_mv] 4.0 1e-9
+} -result 1
+
+test trim-reversed {a reversed array is caught as not monotonic} -body {
+    set rows [lmap row [trim_rows 10.0 2.83 0.0] {
+        lassign $row code vin dt
+        expr {$vin == 0 ? [list [expr {31 - $code}] 0 $dt] : $row}
+    }]
+    set result [measure::trim_shifts $rows]
+    list [dict get $result monotonic] [expr {[dict get $result low_mv] > 0}]
+} -result {0 1}
+
+test trim-missing-code {a missing code fails} -body {
+    measure::trim_shifts [lrange [trim_rows 10.0 2.83 0.0] 1 end]
+} -returnCodes error -match glob -result {*code 0 is missing*}
+
+test trim-no-gain {without the gain points there is no input-referred shift} -body {
+    measure::trim_shifts [lrange [trim_rows 10.0 2.83 0.0] 0 31]
+} -returnCodes error -match glob -result {*two points*}
+
+# offset
+
+test null-known {null input from two points} -body {
+    near [measure::null_input {{-5 -30} {5 70}}] -2.0 1e-12
+} -result 1
+
+test null-sign {a positive null input} -body {
+    near [measure::null_input {{-5 -70} {5 30}}] 2.0 1e-12
+} -result 1
+
+test null-reversed-slope {a falling transfer fails} -body {
+    measure::null_input {{-5 30} {5 -70}}
+} -returnCodes error -match glob -result {*not positive*}
+
+# trim search
+
+proc threshold_decision {threshold code} {
+    expr {$code >= $threshold}
+}
+
+test search-every-threshold {smallest code with core N first} -body {
+    set wrong {}
+    for {set threshold 0} {$threshold <= 31} {incr threshold} {
+        set code [measure::trim_search [list threshold_decision $threshold]]
+        if {$code != $threshold} {
+            lappend wrong $threshold:$code
+        }
+    }
+    set wrong
+} -result {}
+
+test search-beyond-top {never core N first ends at code 31} -body {
+    measure::trim_search [list threshold_decision 40]
+} -result 31
+
+test search-garbled {an answer that is not a bit fails} -body {
+    measure::trim_search [list apply {{code} {return maybe}}]
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+# table files
+
+test table-read {rows of numbers} -body {
+    measure::read_table [write_case good.dat "# vin dt\n-150 -1500.5\n0 2.0\n150 1503e0\n"] 2
+} -result {{-150.0 -1500.5} {0.0 2.0} {150.0 1503.0}}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join [temporaryDirectory] none.dat] 2
+} -returnCodes error -match glob -result {*no such file*}
+
+test table-columns {a short row fails} -body {
+    measure::read_table [write_case short.dat "-150 -1500\n0\n"] 2
+} -returnCodes error -match glob -result {*:2: 1 columns*}
+
+test table-garbled {a failed measure's text fails} -body {
+    measure::read_table [write_case nan.dat "-150 -1500\n0 nan\n"] 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-empty {an empty file fails} -body {
+    measure::read_table [write_case empty.dat "\n"] 2
+} -returnCodes error -match glob -result {*no rows*}
+
+cleanupTests
