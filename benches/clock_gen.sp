@@ -1,0 +1,88 @@
+clock_gen reset and plate timing
+
+vsupply vdd 0 {vdd}
+vclock clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+
+xdut vdd 0 clk rst rstb plate plateb clock_gen
+
+* rst loads: both ramp cores and comparators as drawn, with bias off, and a tdc inverter
+xrampp vdd 0 vdd vdd rst 0 rampp ramp_core
+xrampn vdd 0 vdd vdd rst 0 rampn ramp_core
+xcomparep vdd 0 vdd 0 0 rst firep comparator
+xcomparen vdd 0 vdd 0 0 rst firen comparator
+xresettdcn rst_tdc rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xresettdcp rst_tdc rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* estimated wiring
+crst rst 0 5f
+
+* rstb loads, no sink drawn yet: reset-sized gates, switch logic, tdc inverter
+xrstb1 0 rstb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xrstb2 0 rstb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xrstb3 0 rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrstb4 0 rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrstb5 0 rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrstb6 0 rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrstb7 rstb_tdc rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrstb8 rstb_tdc rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* estimated wiring
+crstb rstb 0 5f
+
+* plate loads: twelve trim group switch gates
+xplate1 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate2 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate3 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate4 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate5 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate6 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate7 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate8 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate9 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate10 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate11 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplate12 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* estimated wiring
+cplate plate 0 5f
+
+* plateb loads: twelve trim group switch gates
+xplateb1 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb2 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb3 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb4 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb5 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb6 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb7 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb8 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb9 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb10 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb11 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xplateb12 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* estimated wiring
+cplateb plateb 0 5f
+
+.save v(vdd) v(clk) v(rst) v(plate)
+
+.control
+tran 10p 32n
+let half = v(vdd)[0] / 2
+let tenth = v(vdd)[0] / 10
+
+* third period, after the start-up edge
+meas tran raw_reset trig v(rst) val=$&half td=20n rise=1 targ v(rst) val=$&half td=20n fall=1
+meas tran raw_gap trig v(rst) val=$&tenth td=20n fall=1 targ v(plate) val=$&half td=20n rise=1
+meas tran raw_lead trig v(rst) val=$&half td=20n rise=1 targ v(plate) val=$&half td=20n fall=1
+meas tran raw_rst_delay trig v(clk) val=$&half td=20n rise=1 targ v(rst) val=$&half td=20n rise=1
+meas tran raw_plate_delay trig v(clk) val=$&half td=20n rise=1 targ v(plate) val=$&half td=20n rise=1
+
+let reset_ns = raw_reset * 1e9
+let gap_ns = raw_gap * 1e9
+let plate_lead_ns = raw_lead * 1e9
+let rst_rise_ns = raw_rst_delay * 1e9
+let plate_rise_ns = raw_plate_delay * 1e9
+echo "reset_ns = $&reset_ns"
+echo "gap_ns = $&gap_ns"
+echo "plate_lead_ns = $&plate_lead_ns"
+echo "rst_rise_ns = $&rst_rise_ns"
+echo "plate_rise_ns = $&plate_rise_ns"
+.endc
+
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no circuit simulation, and reported each fault with its failing case. The plan was then revised. No requirement was eased. The table keeps each finding, its severity, the fix, and the bench, row or run of this project that covers it. Figures for each row are in the results table of the README and in ``signoff run`` output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A sign-bit search stops on one side of the null. With +3.1 mV of untrimmed offset and -0.5 mV of arbiter offset, code 16 was kept and 3.1 mV remained.
+     - serious (offset rows)
+     - Both arrays carry a half unit. Core P holds 15.5 units in every mode, and core N's half unit is switched in short mode only, so the search lands within half a step of the normal-mode null. Arbiter offset under 2 ps.
+     - offset bench (``offset.trimmed_mv``) at every corner and over the 10 fixed-seed mismatch samples; arbiter bench (``arbiter.offset_ps``)
+   * - R2
+     - With 5 pF on vref and ramps running to the rail, 130 to 180 fC per conversion went back into vref. The top trim step rose to 3.05 to 3.12 mV through 1 kohm.
+     - serious (trim rows)
+     - Each ramp is steered into its dump switch when its comparator fires. vref has 10 pF on chip and is fed through 1 kohm in every bench.
+     - trim bench at every corner with vref through 1 kohm; chain bench
+   * - R3
+     - Plates switched on the edge that turns the reset device off lose about 1% of the lift per picosecond of overlap (13% at 37 ps).
+     - serious (trim range rows)
+     - The plates move 0.1 to 0.3 ns after the reset gate is fully low.
+     - clock_gen bench (``clock_gen.gap_ns``); trim bench at every corner
+   * - R4
+     - The sampler clock tree sat only in the stop path, and the replica stages lacked the samplers' load, so the zero-input code moved to 35 to 37 at ss_1p08V_110C.
+     - serious (staircase high end)
+     - An identical tree with the same loads in the start path, and a dummy sampler input on every replica stage.
+     - chain bench (``chain.code_zero``) at every corner; tdc bench (``tdc.code_zero``)
+   * - R5
+     - At the slow corner with wcs capacitors, G = 11 ps/mV and tau 20% low gave plus or minus 31 to 33 codes at 140 mV, which reads code 0.
+     - serious (staircase ends)
+     - G/tau is budgeted as one quantity, so tau is set to 75 to 78 ps at typical.
+     - staircase rows at every corner; tdc bench (``tdc.tau_ps``)
+   * - R6
+     - At ff_1p32V_m40C the edge that should capture ``first`` also starts the reset that clears the arbiter, and the search ends at a trim end.
+     - serious (trim search)
+     - ``first`` is captured by a 64th sampler on the sampling edge and held through reset.
+     - chain bench prints ``first`` for every conversion and counts disagreements with the input's sign (``chain.first_errors``)
+   * - R7
+     - A Wilson of two stacked strong-inversion gate voltages put the iref pin near vss at ss_1p08V_m40C, and its cascode left the ramp source saturated only to 0.21 to 0.30 V.
+     - serious (linearity, gain)
+     - The Wilson runs in weak to moderate inversion with the pin at least 0.2 V from either rail, and the ramp cascodes have their own low-voltage bias.
+     - bias bench (``bias.iref_pin_v``, ``bias.iref_margin_v``, ``bias.ramp_sag_pct``) at every corner; vtc rows at ss_1p08V_m40C
+   * - R8
+     - The ramps never stopped, drove their sources into triode, and moved the shared bias lines while the line counted.
+     - moderate
+     - Each ramp is steered into its dump switch when its comparator fires. Tails and line have their own decoupled bias branches.
+     - vtc and chain benches at every corner
+   * - R9
+     - A stage of 62 to 70 ps cannot be set by starving, since the kit's FO4 is about 60 ps.
+     - moderate
+     - No tracking is claimed. A plain differential stage, budgeted for 0.75 to 1.35 of typical, keeps a foot device for a later gain trim.
+     - tdc bench and chain bench at every corner
+   * - R10
+     - The whole-channel run takes 20 to 40 minutes a corner, past the default limit of 30 minutes.
+     - moderate (CI time)
+     - The chain bench is timed at typical and its limit is set to twice the measured run. The staircase stays in one bench.
+     - CPU minutes per corner in the README
+   * - R11
+     - A 1% bow gave 4.85 to 4.9 bits at typical, and 3% at a corner gave 3.76 bits.
+     - moderate (ENOB rows)
+     - Linearity is budgeted at 0.5% of full scale at typical and 2% at every corner, with full scale defined in the vtc bench.
+     - vtc rows; model ENOB rows (pending until the model exists)
+   * - R12
+     - A PMOS input pair sized for 2 mV sigma adds about 30 fF on the ramp node, which drops the step to 2.67 mV.
+     - moderate (trim range)
+     - Ctot counts the comparator gate and the switch junctions, and the ramp capacitor is sized from it.
+     - trim and gain rows (on the extracted core once it is drawn)
+   * - R13
+     - A 2 x 2 um unit has 0.5% mismatch, and no half unit can be drawn below the smallest cap_cmim.
+     - moderate
+     - Units of 8 um² and a half unit of 2 x 2 um.
+     - trim bench over the fixed-seed mismatch run (pending)
+   * - R14
+     - At plus or minus 19.5 codes the stretch ENOB of 5.5 bits is out of reach from quantization alone.
+     - minor (ENOB stretch)
+     - None within the specification. A gain trim on the line is the first mode beyond it.
+     - ``enob_stretch`` is printed once the model exists
