@@ -146,6 +146,7 @@ cload_first first 0 3f
 
 .control
 tran 10p 141n
+rusage time totiter
 
 * read each conversion 0.1 ns before the next rising edge
 echo "# conversion vin_mv code0..code62 first" > chain.dat

@@ -3,6 +3,45 @@ Design notes
 
 Each design failure met while building the channel is kept here with its cause and fix. Figures name the bench and corner that printed them.
 
+Bias and ramp cores
+-------------------
+
+Wilson output into the vbl diode
+   At ss_1p08V_m40C the line's bias diode sat at the Wilson's gate voltage, so the output device had no drain-source voltage and the iref pin went to -3 V. The output now drains into an NMOS sink mirror of its own, and vbl is fed from a cascoded PMOS copy.
+
+Unequal drain voltages in the Wilson
+   The input device saw 0.65 V and the diode 0.36 V, which spread the ramp current from 91 to 105 uA over the corners. A fourth device in series with the input device (the improved Wilson) equalises them, and the ramp current now lies between 108.5 and 116 uA.
+
+Ramp switch drop
+   The transmission gate dropped 0.24 V at 0.45 V of ramp at ss_1p08V_m40C, so ``bias.ramp_sag_pct`` was 0.54%. The gate was widened (NMOS 30 um, PMOS 20 um), and the sag is now 0.30%.
+
+Comparator
+----------
+
+First cut fired 1.1 to 1.9 ns late
+   The latch was as strong as the diode loads, and the second stage tripped at half the tail current while its sink saw only part of it. The latch is now 0.3 of the loads, the sinks are sized as load plus latch, and the second stage is a mirror. The delay at a 100 mV/ns ramp is about 0.55 ns at typical, still above the plan's 0.3 ns.
+
+Trim divider
+------------
+
+vref lost about 15 mV at every reset
+   The reset pulled the ramps down while the selected plates were still on vref, two gates late, and the two plate switches overlapped. The trim steps came out uneven (2.2 to 2.9 mV). The vref switch now follows nor(plateb, bitb) and the vss switch nand(plate, bit), and the lower of two series reset devices waits two gates. The drop is now about 3 mV.
+
+Largest trim step 3.08 mV at 112 uA
+   The step was over the specification's 3 mV. The ramp source was raised to 11.6 times the Wilson diode (116 uA) and the ramp capacitor to 19.3 um square (about 0.56 pF) to hold the gain near 10 ps/mV. The largest step is now 2.89 mV (``trim.step_mv``).
+
+Time-to-digital converter
+-------------------------
+
+Stage delay 83 ps in the line against 77 ps alone
+   The stage was first sized in a deck whose samplers were clocked while the edge travelled, so most taps saw a deciding sampler. In the line every tap sees a precharged sampler. The foot was widened from 3.4 to 4 um.
+
+Tree mismatch of 42 ps
+   The start tree was driven by a splitter inverter and the stop tree by the last replica stage, whose falling edge is limited by its foot. A head delay stage with the last replica stage's loads now drives the start tree, and the mismatch is 4 to 10 ps over the corners (``tdc.tree_mismatch_ps``).
+
+Bench read every code as 0
+   The threshold was set before ``linearize`` and was missing in the new plot, and an ngspice ``if`` on a vector indexed through ``$&`` evaluates false without a message. The threshold is now set after ``linearize``, and every indexed value is copied into a ``let`` variable before it is compared.
+
 Clock generator
 ---------------
 
@@ -29,3 +68,9 @@ Resolution measure failed on 3 of 20 mismatch samples
 
 Slow resolution
    The NAND latch was widened from 1 um to 2 um, which took ``arbiter.resolve_ps`` from 330 to 283 ps at typical and from 847 to 658 ps at ss_1p08V_m40C.
+
+Whole channel
+-------------
+
+Operating point failed at ss_1p08V_m40C and ff_1p32V_m40C
+   The chain bench stopped before its transient with "timestep too small" on the iref node, after gmin and source stepping had failed, although the same front end converged alone. The 64 sampler latches and 96 cross-coupled stages give Newton many bistable nodes. A shunt of 1 pS from every node to ground let gmin stepping finish at ss_1p08V_m40C but not at ff_1p32V_m40C, and nodesets on the bias lines did not help either. A shunt of 100 pS (``rshunt=1e10`` in the simulator options of ``signoff/intvtc.toml``) lets source stepping finish at ff_1p32V_m40C. It loads each node with 0.1 nA per volt, which is negligible against every bias current of the channel. Starting the reference current from zero instead was rejected, because the Wilson mirror then takes more than 100 ns to come up.
