@@ -1,31 +1,36 @@
 .subckt bias vdd vss iref vbp vbc vbt vbl
 
 * wilson, weak inversion for pin headroom
+* the output side runs at a quarter of iref, so the input device and not the diode
+* is the 10 uA reference that the ramp sources copy
 xm1 input vbp vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
-xm2 vbp vbp vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
+xm2 vbp vbp vdd vdd sg13_lv_pmos w=12.5u l=0.3u ng=10
 * output device, body on its source to drop its vsg
-xm3 sink iref vbp vbp sg13_lv_pmos w=320u l=0.3u ng=64
+xm3 sink iref vbp vbp sg13_lv_pmos w=80u l=0.3u ng=16
 * matches the input device's vds to the diode's
 xm16 iref iref input input sg13_lv_pmos w=320u l=0.3u ng=64
 
 * compensation, dominant pole on the pin
-xm4 vdd iref vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+* doubled with the quarter-current diode, whose slower vbp pole gave 8% overshoot
+xm4 vdd iref vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 
 * sink mirror from the wilson output
-xm5 sink sink vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+* long channel, since the copies see 0.2 to 0.8 V of drain against a weak-inversion diode
+xm5 sink sink vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * line bias, cascoded copy of the wilson current
 xm6 line vbp vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
 xm7 vbl vbc line vdd sg13_lv_pmos w=10u l=0.3u ng=2
 xm8 vbl vbl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* cascode bias, long diode for source headroom
-xm9 vbc sink vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-xm10 vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+* cascode bias at 2.5 uA, long diode for source headroom
+xm9 vbc sink vss vss sg13_lv_nmos w=1.7u l=2u ng=1
+xm10 vbc vbc vdd vdd sg13_lv_pmos w=0.42u l=2u ng=1
 
-* tail bias, 2/5 of the comparator tail
-xm11 vbt sink vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-xm12 vbt vbt vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+* tail bias, a tenth of the comparator tail
+* copy trimmed to 1.7u for 2.5 uA, the 2u copy ran 12% over at drain 0.66 V
+xm11 vbt sink vss vss sg13_lv_nmos w=1.7u l=2u ng=1
+xm12 vbt vbt vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * decoupling, vbc twice the area since the dump steps reach it through the cascode gates
 xm13 vdd vbc vdd vdd sg13_lv_pmos w=40u l=4u ng=8

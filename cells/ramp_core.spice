@@ -1,6 +1,6 @@
 .subckt ramp_core vdd vss vbp vbc rst fire ramp
 
-* source, 11.6x the wilson diode: 116 uA sets the trim step near 2.8 mV
+* source, 11.6x the wilson input device: 116 uA sets the trim step near 2.8 mV
 xm1 source vbp vdd vdd sg13_lv_pmos w=580u l=0.3u ng=116
 xm2 drain vbc source vdd sg13_lv_pmos w=100u l=0.3u ng=20
 

@@ -15,11 +15,26 @@ Unequal drain voltages in the Wilson
 Ramp switch drop
    The transmission gate dropped 0.24 V at 0.45 V of ramp at ss_1p08V_m40C, so ``bias.ramp_sag_pct`` was 0.54%. The gate was widened (NMOS 30 um, PMOS 20 um), and the sag is now 0.30%.
 
+Overshoot after quartering the Wilson output
+   To save current, the Wilson's diode and output device were cut to a quarter of iref, which slowed the vbp pole and raised ``bias.overshoot_pct`` to 6.6% at typical and 7.9% at ss_1p08V_110C. The compensation device on the pin was doubled to 80 um by 4 um, and the overshoot is now 0.10 to 0.15%.
+
+vbl fed from the Wilson output, tried and dropped
+   At ss_1p08V_m40C vbp (0.63 V) fell below vbl (0.65 V), the output device lost its headroom and the pin went to -3.5 V. vbl keeps its own cascoded 10 uA copy.
+
 Comparator
 ----------
 
 First cut fired 1.1 to 1.9 ns late
    The latch was as strong as the diode loads, and the second stage tripped at half the tail current while its sink saw only part of it. The latch is now 0.3 of the loads, the sinks are sized as load plus latch, and the second stage is a mirror. The delay at a 100 mV/ns ramp is about 0.55 ns at typical, still above the plan's 0.3 ns.
+
+Comparator tail at 34 uA instead of 25 uA
+   The vbt copy in the bias block (l = 0.5 um, 0.65 V on its drain) mirrored a weak-inversion diode at 0.29 V and carried 13.6 uA. The copies are now 2 um long and sized by simulation. The tail is 25.1 uA at typical and 20.7 to 27.4 uA over the corners.
+
+Comparator too slow at 25 uA
+   With the tail at its planned current, a cross-coupled pair at 0.3 of the loads slowed the decision to 0.71 ns at ss_1p08V_110C, because the pair starves the plus node before the crossing. The second stage was made asymmetric (the minus copy at half the load current into a mirror with a gain of 2.6), its supply is switched off once the comparator has fired, and the output became a chain of three skewed inverters. Removing the pair altogether gave 0.54 ns, but the pair is kept at a quarter of the loads so that the first stage keeps its latch gain. The delay at a 100 mV/ns ramp is then 0.61 ns at typical, 0.65 ns at ss_1p08V_110C and 0.73 ns at ss_1p08V_m40C, against 0.3 ns in the plan.
+
+A fixed pull-up against plus, tried and dropped
+   Comparing plus against a fixed current from vbt made the decision depend on the first stage's common mode, so the delay ran from 0.28 to 0.60 ns over the input range. The plus-against-minus mirror was kept.
 
 Trim divider
 ------------
