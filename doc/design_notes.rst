@@ -57,6 +57,18 @@ Tree mismatch of 42 ps
 Bench read every code as 0
    The threshold was set before ``linearize`` and was missing in the new plot, and an ngspice ``if`` on a vector indexed through ``$&`` evaluates false without a message. The threshold is now set after ``linearize``, and every indexed value is copied into a ``let`` variable before it is compared.
 
+Reset crowbar current in the line
+   The reset device pulled outp low against the fully-on pull-up and keeper of every one of the 96 stages until outn rippled back up, which cost about 440 uW at typical in the 2 ns after each clock edge. A PMOS header gated by rst now cuts the outp pull-ups off during reset. Line and replica fell from 596 to 289 uW, the TDC's reset buffer rose by 41 uW, and ``tdc.power_uw`` fell from 861 to 599 uW at typical.
+
+Stage delay 80.5 ps after the header, not mended
+   The header slowed the outp rise, and above about 4.3 um the foot no longer sets the delay: feet of 4.3, 4.5 and 4.75 um all gave 80.46 ps at typical (``tdc.tau_ps``), against 75 to 78 ps in the plan, and 113.8 ps at both slow corners. A wider header or pull-up is the next step. It stays on the pending list as ``tdc_tau``.
+
+Pull-up on outn during reset, tried and dropped
+   An NMOS pull-up on outn during reset saved 113 uW but added 5 ps to the stage and left about 220 uW of reset current.
+
+Unused start-tree leaves, kept
+   Removing the start tree's unloaded leaves saved 35 uW, but the tree mismatch rose from 6.2 to 7.2 ps at typical, and it was already 9.9 ps at ss_1p08V_110C. The trees stay identical.
+
 Clock generator
 ---------------
 
@@ -89,3 +101,6 @@ Whole channel
 
 Operating point failed at ss_1p08V_m40C and ff_1p32V_m40C
    The chain bench stopped before its transient with "timestep too small" on the iref node, after gmin and source stepping had failed, although the same front end converged alone. The 64 sampler latches and 96 cross-coupled stages give Newton many bistable nodes. A shunt of 1 pS from every node to ground let gmin stepping finish at ss_1p08V_m40C but not at ff_1p32V_m40C, and nodesets on the bias lines did not help either. A shunt of 100 pS (``rshunt=1e10`` in the simulator options of ``signoff/intvtc.toml``) lets source stepping finish at ff_1p32V_m40C. It loads each node with 0.1 nA per volt, which is negligible against every bias current of the channel. Starting the reference current from zero instead was rejected, because the Wilson mirror then takes more than 100 ns to come up.
+
+Supply power 1.566 mW at typical
+   The first whole-channel run (chain bench at tt_1p20V_27C) drew 1.566 mW against the specification's 1.5 mW. A split of the supply by block showed the comparators at about 0.2 mW against 0.08 mW in the plan, the bias block at 65 uW, and the line, replica, samplers and trees at about 0.93 mW against 0.65 mW. Three changes followed: the comparator tail was brought back to its planned 25 uA with a second stage that turns off once it has fired, the bias block's extra branches were cut to 2.5 uA, and the line's pull-ups were cut off during reset. The same bench then gave 1.135 mW (``chain.power_mw``).
