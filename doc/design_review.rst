@@ -16,7 +16,7 @@ The plan of the channel was reviewed before design by reviewers who had no part 
      - A sign-bit search stops on one side of the null. With +3.1 mV of untrimmed offset and -0.5 mV of arbiter offset, code 16 was kept and 3.1 mV remained.
      - serious (offset rows)
      - Both arrays carry a half unit. Core P holds 15.5 units in every mode, and core N's half unit is switched in short mode only, so the search lands within half a step of the normal-mode null. Arbiter offset under 2 ps.
-     - offset bench (``offset.trimmed_mv``) at every corner and over the 10 fixed-seed mismatch samples; arbiter bench (``arbiter.offset_ps``)
+     - offset bench (``offset.trimmed_mv``) at every corner and over the 10 fixed-seed mismatch samples, where sample 3 is still open on the pending list; arbiter bench (``arbiter.offset_ps``)
    * - R2
      - With 5 pF on vref and ramps running to the rail, 130 to 180 fC per conversion went back into vref. The top trim step rose to 3.05 to 3.12 mV through 1 kohm.
      - serious (trim rows)
