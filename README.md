@@ -58,7 +58,7 @@ The same run printed these figures for the design review's findings:
 | bias.iref_pin_v | 0.543 | 0.481 | 0.226 | 0.657 |
 | bias.ramp_sag_pct | 0.142 | 0.146 | 0.302 | 0.168 |
 
-Without mismatch the untrimmed offset is near zero and the search stops on a tie between codes 15 and 16, so the trimmed offset is half a step. The mismatch run is the open row: over the 10 fixed-seed samples the untrimmed offset ran from -11.8 to +53.8 mV, and sample 3 lies beyond the trim span, so its search ends at code 31 with 12.5 mV left.
+Without mismatch the untrimmed offset is near zero and the search stops on a tie between codes 15 and 16, so the trimmed offset is half a step. The mismatch run is the open row: over the 10 fixed-seed samples the untrimmed offset ran from -11.8 to +53.8 mV, and sample 3 lies beyond the trim span, so its search ends at code 31 with 12.5 mV left. In that sample the two comparators' delays differ by 586 ps, while the ramp slopes agree within 1%.
 
 The model, the trim-search logic, its flow, the drawn core and its layout are not built yet, so their rows stand on the pending list (`signoff/pending`) with their reasons.
 
