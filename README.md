@@ -102,12 +102,12 @@ The chain bench is the long one. Its CPU time in the run of the results table is
 
 | corner | chain bench CPU time |
 |---|---|
-| tt_1p20V_27C | 20.6 min |
-| ss_1p08V_110C | 18.1 min |
-| ss_1p08V_m40C | 19.0 min |
-| ff_1p32V_m40C | 21.5 min |
+| tt_1p20V_27C | 16.4 min |
+| ss_1p08V_110C | 13.7 min |
+| ss_1p08V_m40C | 14.8 min |
+| ff_1p32V_m40C | 17.3 min |
 
-These are ngspice's analysis times in the CI run of the results table, with eight benches running at once on eight cores. A run at typical made earlier, with other simulations sharing the machine, took 27.5 minutes and set the time-out of 55 minutes. The whole CI run took about 25 minutes of wall time.
+These are ngspice's analysis times in the CI run of the results table, with eight simulations running at once on eight cores. The same benches took 18 to 22 minutes in the previous CI run of the same design (commit b6753eb), and a run at typical made earlier, with other simulations sharing the machine, took 27.5 minutes and set the time-out of 55 minutes. The whole CI run took 20.5 minutes of wall time.
 
 ## Pins
 
