@@ -41,6 +41,7 @@ xm26 inp shortb vref vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xm27 inp force frcp vss sg13_lv_nmos w=32u l=0.13u ng=16
 xm28 inp forceb frcp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
+* inn side, the same switches
 xm29 inn normal vinn vss sg13_lv_nmos w=32u l=0.13u ng=16
 xm30 inn normalb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xm31 inn shrt vref vss sg13_lv_nmos w=32u l=0.13u ng=16

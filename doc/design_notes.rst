@@ -31,7 +31,7 @@ Comparator tail at 34 uA instead of 25 uA
    The vbt copy in the bias block (l = 0.5 um, 0.65 V on its drain) mirrored a weak-inversion diode at 0.29 V and carried 13.6 uA. The copies are now 2 um long and sized by simulation. The tail is 25.1 uA at typical and 20.7 to 27.4 uA over the corners.
 
 Comparator too slow at 25 uA
-   With the tail at its planned current, a cross-coupled pair at 0.3 of the loads slowed the decision to 0.71 ns at ss_1p08V_110C, because the pair starves the plus node before the crossing. The second stage was made asymmetric (the minus copy at half the load current into a mirror with a gain of 2.6), its supply is switched off once the comparator has fired, and the output became a chain of three skewed inverters. Removing the pair altogether gave 0.54 ns, but the pair is kept at a quarter of the loads so that the first stage keeps its latch gain. The delay at a 100 mV/ns ramp is then 0.61 ns at typical, 0.65 ns at ss_1p08V_110C and 0.73 ns at ss_1p08V_m40C, against 0.3 ns in the plan.
+   With the tail at its planned current, a cross-coupled pair at 0.3 of the loads slowed the decision to 0.71 ns at ss_1p08V_110C, because the pair starves the plus node before the crossing. The second stage was made asymmetric (the minus copy at half the load current into a mirror with a gain of 2.6), its supply is switched off once the comparator has fired, and the output became a chain of three skewed inverters. Removing the pair altogether gave 0.54 ns, but the pair is kept at a quarter of the loads so that the first stage keeps its latch gain. In a deck of the comparator alone, driven by a 100 mV/ns ramp from a bench source, the delay is then 0.61 ns at typical, 0.65 ns at ss_1p08V_110C and 0.73 ns at ss_1p08V_m40C, against 0.3 ns in the plan.
 
 A fixed pull-up against plus, tried and dropped
    Comparing plus against a fixed current from vbt made the decision depend on the first stage's common mode, so the delay ran from 0.28 to 0.60 ns over the input range. The plus-against-minus mirror was kept.
