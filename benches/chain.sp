@@ -67,7 +67,9 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-vclk clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+* clock from a 50 ohm source with 50 ps edges
+vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclk clk_source clk 50
 
 xdut vdd 0 iref vinp vinn vref frcp frcn tmode1 tmode0 trim4 trim3 trim2 trim1 trim0 clk
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15

@@ -1,7 +1,9 @@
 clock_gen reset and plate timing
 
 vsupply vdd 0 {vdd}
-vclock clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+* clock from a 50 ohm source with 50 ps edges
+vclock clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclock clk_source clk 50
 
 xdut vdd 0 clk rst rstb plate plateb clock_gen
 

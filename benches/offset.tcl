@@ -75,7 +75,8 @@ rfrcn cm_source frcn 1k
 vtmode1 tmode1 0 [expr {$tmode1 ? $vdd : 0}]
 vtmode0 tmode0 0 [expr {$tmode0 ? $vdd : 0}]
 [join [lmap bit {4 3 2 1 0} value $bits {string cat "vtrim$bit trim$bit 0 $value"}] \n]
-vclk clk 0 pulse(0 $vdd 1n 50p 50p 4.95n 10n)
+vclk clk_source 0 pulse(0 $vdd 1n 50p 50p 4.95n 10n)
+rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux

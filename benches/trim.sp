@@ -56,7 +56,9 @@ vtrim0 trim0 0 pwl(0 0
 + 291.60n {vdd} 291.65n 0 301.60n 0 301.65n {vdd} 311.60n {vdd} 311.65n 0
 + 321.60n 0 321.65n {vdd} 331.60n {vdd} 331.65n 0)
 
-vclk clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+* clock from a 50 ohm source with 50 ps edges
+vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux

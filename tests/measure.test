@@ -194,6 +194,16 @@ test search-every-threshold {smallest code with core N first} -body {
     set wrong
 } -result {}
 
+# Core N 0.1 step early: in short mode it leads from code 15 on. The result
+# must be that lowest code with first = 0, never 14, the highest with first = 1.
+test search-flip-14-15 {the lowest code with core N first, not the one below} -body {
+    measure::trim_search [list apply {{code} {expr {$code - 14.9 > 0}}}]
+} -result 15
+
+test search-flip-30-31 {a flip at the top of the span} -body {
+    measure::trim_search [list apply {{code} {expr {$code - 30.9 > 0}}}]
+} -result 31
+
 test search-beyond-top {never core N first ends at code 31} -body {
     measure::trim_search [list threshold_decision 40]
 } -result 31
