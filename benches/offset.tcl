@@ -65,7 +65,10 @@ vdd vdd 0 $vdd
 iref iref 0 dc 10u
 vcm cm_source 0 0.25
 rvref cm_source vref 1k
-xdecouple vref 0 cap_cmim w=81.6u l=81.6u
+xdecouple0 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple1 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple2 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple3 vref 0 cap_cmim w=70.7u l=70.7u
 vinp p_source 0 pwl($points_p)
 vinn n_source 0 pwl($points_n)
 rinp p_source vinp 1k

@@ -59,11 +59,11 @@ xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
 xclock vdd 0 clk rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 
-* vref decoupling, 4 x 2.5 pF
-xdecouple0 vref 0 cap_cmim w=40.8u l=40.8u
-xdecouple1 vref 0 cap_cmim w=40.8u l=40.8u
-xdecouple2 vref 0 cap_cmim w=40.8u l=40.8u
-xdecouple3 vref 0 cap_cmim w=40.8u l=40.8u
+* vref decoupling, 4 x 7.5 pF
+xdecouple0 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple1 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple2 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple3 vref 0 cap_cmim w=70.7u l=70.7u
 
 * fire loads: arbiter and the first buffer of each line path
 xarbiter vdd 0 firep firen pfirst pfirstb arbiter

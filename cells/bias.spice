@@ -32,8 +32,11 @@ xm10 vbc vbc vdd vdd sg13_lv_pmos w=0.42u l=2u ng=1
 xm11 vbt sink vss vss sg13_lv_nmos w=1.7u l=2u ng=1
 xm12 vbt vbt vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
-* decoupling, vbc twice the area since the dump steps reach it through the cascode gates
-xm13 vdd vbc vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+* decoupling
+* vbc gets about 5 pF because the ramp drains lift it through the cascode gates while the
+* ramps run, and vbp follows through the source node; at 1.3 pF the ramp current fell 3%
+* during a conversion and compressed the trim steps
+xm13 vdd vbc vdd vdd sg13_lv_pmos w=160u l=4u ng=32
 xm14 vdd vbt vdd vdd sg13_lv_pmos w=20u l=4u ng=4
 xm15 vss vbl vss vss sg13_lv_nmos w=20u l=4u ng=4
 

@@ -23,11 +23,14 @@ xtdc vdd vss vbl rst firen firep pfirst pfirstb
 + code48 code49 code50 code51 code52 code53 code54 code55 code56 code57 code58 code59 code60 code61 code62 first
 + tdc
 
-* vref decoupling, 4 x 2.5 pF
-xdecouple0 vref vss cap_cmim w=40.8u l=40.8u
-xdecouple1 vref vss cap_cmim w=40.8u l=40.8u
-xdecouple2 vref vss cap_cmim w=40.8u l=40.8u
-xdecouple3 vref vss cap_cmim w=40.8u l=40.8u
+* vref decoupling, 4 x 7.5 pF
+* the selected trim plates draw charge from vref as they lift and give it back while the ramps
+* rise, so vref is still moving when core N crosses; at 10 pF that compressed the top trim
+* steps by 3%
+xdecouple0 vref vss cap_cmim w=70.7u l=70.7u
+xdecouple1 vref vss cap_cmim w=70.7u l=70.7u
+xdecouple2 vref vss cap_cmim w=70.7u l=70.7u
+xdecouple3 vref vss cap_cmim w=70.7u l=70.7u
 
 * estimated wiring between blocks
 cwire_firep firep vss 8f

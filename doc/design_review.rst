@@ -82,3 +82,48 @@ The plan of the channel was reviewed before design by reviewers who had no part 
      - minor (ENOB stretch)
      - None within the specification. A gain trim on the line is the first mode beyond it.
      - ``enob_stretch`` is printed once the model exists
+   * - R15
+     - Core N 0.1 step early. In short mode N leads from code 15 on, so first is 1 at code 14 and 0 at code 15. A usual MSB-first search keeps the highest code with first = 1 and returns 14, which leaves -1.4 steps (-4.0 mV) in normal mode. Over all offsets that result lies 0.5 to 1.5 steps low.
+     - serious (offset rows, trim search)
+     - The search result is defined once as the lowest code with first = 0, that is the lowest code at which core N is no longer behind. It lands within half a step of the normal-mode null. ``measure::trim_search`` in the offset bench returns it, and the trim-search state machine must return the same code.
+     - tests ``search-flip-14-15`` and ``search-flip-30-31`` of ``measure::trim_search``; offset bench at every corner and over the 10 mismatch samples; the state machine's own bench (pending)
+   * - R16
+     - The model takes its gain from a block simulation, and a model bench that compares it with that same figure reads zero by construction. A tau 15% low then gives the model 18% more codes per mV than the channel while the row reads 0%, and a signed error of -20% passes a lone maximum.
+     - serious (model gain row)
+     - The model's fitted codes per mV are compared with those of a whole transistor channel run over the same 12-level staircase at the same corner, and the absolute percentage is printed.
+     - model bench (pending, with the rule in its pending line)
+
+Findings on the first cut
+-------------------------
+
+The first cut was read again after it had landed, from its netlists and from runs of its cells made for the purpose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A full-scale 10.94 MHz sine at ss_1p08V_m40C. Above about +100 mV on the rising slope core P fired 5.90 ns after the clock edge and the stop path added 4.04 ns, so the code settled about 10.2 ns after the edge and the previous code was read. The tdc bench, with its stop edge from a bench source, gave 3.5 ns for that path.
+     - serious (ENOB at the corners, staircase under a moving input)
+     - At least 0.5 ns between the code settling and the next rising edge at every corner, for a full-scale input moving at the steepest slope of a 10 MHz sine. The tdc bench is driven from the comparator's own output stage.
+     - chain bench conversion with a moving input (``chain.settle_margin_ns``) at every corner
+   * - C2
+     - Comparator delay under mismatch spread from 270 to 770 ps over 10 samples at typical, so the untrimmed offset spread by tens of millivolts and one sample lay beyond the trim span.
+     - serious (offset after trim over mismatch)
+     - The comparator's threshold at the real ramp slope, delay included, has a sigma of at most 4 mV.
+     - comparator bench (``comparator.threshold_mv`` sigma over 30 samples, ``comparator.delay_ns``); offset bench over the 10 locked samples
+   * - C3
+     - Trim steps fell from 28.8 ps at the bottom code to 27.3 ps at the top, and the top of the span kept only 1.6 mV of margin at typical.
+     - moderate (trim range)
+     - Mended at the cause, with the steps within 2% of each other and at least 1.5 mV of margin at both ends of the span at every corner and crossing.
+     - own trim rows at every corner; crossings run
+   * - C4
+     - The clock reached clk straight from an ideal source in every bench.
+     - minor
+     - Every bench drives clk from a 50 ohm source with 50 ps edges.
+     - every bench that has a clock

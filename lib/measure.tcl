@@ -166,9 +166,17 @@ proc measure::trim_shifts {rows} {
         lappend steps [expr {$upper - $lower}]
     }
     set largest [tcl::mathfunc::max {*}[lmap step $steps {expr {abs($step)}}]]
+
+    # compression: mean step of codes 0 to 8 against codes 23 to 31, since one step
+    # alone carries the simulator's timing noise
+    set bottom [expr {([lindex $shifts 8] - [lindex $shifts 0]) / 8.0}]
+    set top [expr {([lindex $shifts 31] - [lindex $shifts 23]) / 8.0}]
+    set spread [expr {200.0 * abs($top - $bottom) / abs($top + $bottom)}]
+
     return [dict create gain_ps_per_mv $gain shifts $shifts \
         low_mv [lindex $shifts 0] high_mv [lindex $shifts end] \
-        step_mv $largest monotonic [strictly_increasing $shifts]]
+        step_mv $largest monotonic [strictly_increasing $shifts] \
+        step_spread_pct $spread]
 }
 
 # Input at which dt crosses zero, from the least-squares line through

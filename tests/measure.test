@@ -106,12 +106,15 @@ test code-garbled {an unread level fails} -body {
 
 # trim shifts
 
-proc trim_rows {gain lsb offset {wide_step_at -1}} {
+# Steps of lsb, except one of twice that at $wide_step_at; a nonzero $taper
+# makes each step $taper of an lsb larger than the one below it.
+proc trim_rows {gain lsb offset {wide_step_at -1} {taper 0.0}} {
     set rows {}
     set shift [expr {-15.5 * $lsb}]
     for {set code 0} {$code < 32} {incr code} {
         if {$code > 0} {
-            set shift [expr {$shift + ($code == $wide_step_at ? 2.0 * $lsb : $lsb)}]
+            set step [expr {$lsb * (1.0 + $taper * ($code - 16))}]
+            set shift [expr {$shift + ($code == $wide_step_at ? 2.0 * $lsb : $step)}]
         }
         lappend rows [list $code 0 [expr {$offset + $gain * $shift}]]
         set shift_of($code) $shift
@@ -144,6 +147,22 @@ test trim-wide-step-low {a wide step near code 0 is the worst} -body {
 test trim-wide-step-high {a wide step near code 31 is the worst} -body {
     set result [measure::trim_shifts [trim_rows 10.0 2.0 0.0 30]]
     near [dict get $result step_mv] 4.0 1e-9
+} -result 1
+
+test trim-spread-uniform {uniform steps have no spread} -body {
+    near [dict get [measure::trim_shifts [trim_rows 10.0 2.83 -40.0]] step_spread_pct] 0.0 1e-9
+} -result 1
+
+# A taper of 0.001 an lsb a code: the means of codes 0 to 8 and 23 to 31 are
+# 0.9885 and 1.0115 lsb, 2.3% apart, whichever end is the larger.
+test trim-spread-both-orders {growing and shrinking steps give the same spread} -body {
+    lmap taper {0.001 -0.001} {
+        near [dict get [measure::trim_shifts [trim_rows 10.0 2.83 0.0 -1 $taper]] step_spread_pct] 2.3 1e-9
+    }
+} -result {1 1}
+
+test trim-spread-one-wide-step {one wide step inside the eight is averaged over them} -body {
+    near [dict get [measure::trim_shifts [trim_rows 10.0 2.0 0.0 30]] step_spread_pct] [expr {200.0 * 1.0 / 17.0}] 1e-9
 } -result 1
 
 test trim-reversed {a reversed array is caught as not monotonic} -body {
