@@ -45,6 +45,9 @@ vref lost about 15 mV at every reset
 Largest trim step 3.08 mV at 112 uA
    The step was over the specification's 3 mV. The ramp source was raised to 11.6 times the Wilson diode (116 uA) and the ramp capacitor to 19.3 um square (about 0.56 pF) to hold the gain near 10 ps/mV. The largest step is now 2.89 mV (``trim.step_mv``).
 
+Trim steps compressed toward the top code
+   The trim bench at tt_1p20V_27C gave steps of 28.9 ps at the bottom code falling to 27.3 ps at the top, with 1.6 mV of margin left at the top of the span. Copies of that bench's deck (commit 9263e52) with the ramps probed showed the comparator delay flat at 616 ps over all 32 codes, so the compression was in the ramps. Two causes were found. First, the selected plates draw charge from vref as they lift (vref fell 9 mV at code 31) and give it back while the ramps rise, so at core N's crossing vref was still 2.7 mV low and rising at about 6 mV/ns, by amounts that grow with the code. Second, the cascode drains rise with the ramps and lifted vbc by 9 mV through the cascode gates, the source node followed, and vbp rose 1.4 mV, so the ramp current fell about 3% during a conversion and the late crossings of the low codes saw less current than the early ones. With ideal 2 nF capacitors placed on vref, or on vbp and vbc, in those copies as probes only, the spread of the mean step of codes 0 to 8 against codes 23 to 31 was 3.21% as built, 0.80% with vref held, 2.73% with the bias lines held and 0.42% with both. The vbc decoupling was raised from 1.3 to about 5 pF and the vref decoupling from 10 to 30 pF, which gave 1.58% in the same deck. 20 pF gave 1.98% and 40 pF 1.41%, and a vbc capacitor of 13 pF gained only 0.07%. The larger vref capacitor adds about 0.013 mm² of MIM at the top level, outside the core.
+
 Time-to-digital converter
 -------------------------
 
