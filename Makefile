@@ -1,7 +1,7 @@
 CONFIG := signoff/intvtc.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: check test pending signoff chain bench
+.PHONY: check test pending signoff chain bench layout
 
 # what CI runs
 check: test pending signoff
@@ -23,3 +23,12 @@ chain:
 # one bench at one corner, e.g. make bench BENCH=trim CORNER=ss_1p08V_m40C
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the drawn core, build/layout/vtc_core.gds
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/vtc_core.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/vtc_core.gds

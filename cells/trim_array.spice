@@ -35,14 +35,6 @@ xc4p top p4 cap_cmim w=2.83u l=2.83u
 * half unit, smallest drawable plate
 xch top ph cap_cmim w=2u l=2u
 
-* estimated wiring and bottom-plate load, 1.5 fF per unit
-c0 p0 vss 1.5f
-c1 p1 vss 3f
-c2 p2 vss 6f
-c3 p3 vss 12f
-c4 p4 vss 24f
-ch ph vss 0.75f
-
 * plate switches, width scaled with the group
 * the vss switch follows nand(plate, bit) and the vref switch nor(plateb, bitb), so both
 * leave vref one gate after the plate edge and the two never conduct together
