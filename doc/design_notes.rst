@@ -96,6 +96,27 @@ Resolution measure failed on 3 of 20 mismatch samples
 Slow resolution
    The NAND latch was widened from 1 um to 2 um, which took ``arbiter.resolve_ps`` from 330 to 283 ps at typical and from 847 to 658 ps at ss_1p08V_m40C.
 
+Drawn core
+----------
+
+Generator guard ring too close to the gate ends
+   The kit's MOS generator with its own guard ring and no gate contact at the bottom put the ring's implant 0.3 um short of the gate (pSD.i and pSD.j in the kit's KLayout deck, 24 and 11 errors on the comparator alone). The devices are now generated without a ring, and ``layout/draw.tcl`` draws each ring apart with the kit's ``guard_ring`` procedure, 0.75 um out from the device.
+
+Narrow devices broke metal1 rules
+   With the generator's gate vias, the 0.25 and 0.3 um wide devices of the comparator had their gate via 0.18 um from the drain via (V1.b) and contacts of too little metal1 area (M1.d). Gate vias are now drawn above the gate contact, and stripes narrower than 0.45 um get extra metal1.
+
+Extracted core at 1290% linearity
+   The first full layout put every top-level net on a metal5 track 0.6 um from its neighbours, and every track ran to a label at the left edge, about 500 um. The extraction gave 62 fF from firen to vbc, 63 fF from rst to vref and 39 fF from firep to firen, and the vtc bench of ``signoff/vtc_core.toml`` on that working copy (before commit e45c633) printed a linearity of 1290.9% and a gain of -3.70 ps/mV at tt_1p20V_27C. Tracks now end at their last connection, the pitch is 1.2 um, and the bias lines and inputs sit apart from fire, rst and the plates.
+
+Comparator fired at 0.56 V of ramp
+   Each part's nets first rose to the top on a spine of risers at the part's right edge, so every internal net of the comparator ran the width of the part twice and carried 40 to 60 fF. The comparator then fired about 4 ns after the crossing, once its ramp had reached 0.56 V, and did not clear within the reset pulse. The linearity was 121% at tt_1p20V_27C on that working copy. Each riser now stands near the middle of its net's connections, the comparator's internal nets carry 6 to 17 fF, and the ramp overshoots its input by about 0.14 V against 0.05 V on the schematic.
+
+Ramp node wiring of about 160 fF
+   The extracted ramp nodes carried 150 to 170 fF of wiring against the 10 fF estimate, which, from the slope of the ramp, would have cut the trim step and the trim range by about 11% and taken the range below 40 mV. Part of it couples to nodes that follow the ramp (the other ramp, the switch's drain). The ramp capacitor was cut from 44 to 34 units, and a 22 ns copy of the vtc deck run on the extraction at tt_1p20V_27C gave a slope of 102 mV/ns, against 101 mV/ns for the 44-unit schematic.
+
+Ramps differ by 0.9% in slope
+   The ring columns of the array sit beside core p's outer columns, so rampp carries about 8 fF more to vss than rampn (51 against 43 fF) and core n ramps 0.9% faster. This moves the offset by about 2 mV, which the trim takes up, and leaves the linearity alone. It is not mended.
+
 Whole channel
 -------------
 
