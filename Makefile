@@ -15,6 +15,7 @@ pending:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/vtc_core.toml
 
 # the whole channel at one corner, printing the staircase's codes
 chain:
