@@ -117,6 +117,9 @@ Ramp node wiring of about 160 fF
 Ramps differ by 0.9% in slope
    The ring columns of the array sit beside core p's outer columns, so rampp carries about 8 fF more to vss than rampn (51 against 43 fF) and core n ramps 0.9% faster. This moves the offset by about 2 mV, which the trim takes up, and leaves the linearity alone. It is not mended.
 
+Trim range short on the extracted core, open
+   With the core simulated from its extraction, the trim bench (``signoff sim signoff/intvtc.toml trim``) gave -39.35 and +37.28 mV at tt_1p20V_27C and -39.05 and +37.38 mV at ff_1p32V_m40C, against the specification's 40 mV, with a largest step of 2.94 and 2.76 mV. The steps are no longer even. At tt_1p20V_27C the first step is 31.0 ps, most steps lie between 24.4 and 27.9 ps, and the step from code 15 to 16 is 20.8 ps, so the small groups act larger than their unit count, against the group of 16. Two causes are seen in the extraction. The ramps couple to each other by about 38 fF, which takes about 3% off every lift, and the bottom-plate wiring of each group carries 20 to 85 fF and couples to its neighbours and to the ramps. Routing the bottom plates out of the array's far edge, away from the top-plate straps, and a column order with fewer p-n boundaries are the next steps. Both rows stand on the pending list.
+
 Whole channel
 -------------
 
