@@ -99,6 +99,30 @@ Resolution measure failed on 3 of 20 mismatch samples
 Slow resolution
    The NAND latch was widened from 1 um to 2 um, which took ``arbiter.resolve_ps`` from 330 to 283 ps at typical and from 847 to 658 ps at ss_1p08V_m40C.
 
+Drawn core
+----------
+
+Generator guard ring too close to the gate ends
+   The kit's MOS generator with its own guard ring and no gate contact at the bottom put the ring's implant 0.3 um short of the gate (pSD.i and pSD.j in the kit's KLayout deck, 24 and 11 errors on the comparator alone). The devices are now generated without a ring, and ``layout/draw.tcl`` draws each ring apart with the kit's ``guard_ring`` procedure, 0.75 um out from the device.
+
+Narrow devices broke metal1 rules
+   With the generator's gate vias, the 0.25 and 0.3 um wide devices of the comparator had their gate via 0.18 um from the drain via (V1.b) and contacts of too little metal1 area (M1.d). Gate vias are now drawn above the gate contact, and stripes narrower than 0.45 um get extra metal1.
+
+Extracted core at 1290% linearity
+   The first full layout put every top-level net on a metal5 track 0.6 um from its neighbours, and every track ran to a label at the left edge, about 500 um. The extraction gave 62 fF from firen to vbc, 63 fF from rst to vref and 39 fF from firep to firen, and the vtc bench of ``signoff/vtc_core.toml`` on that working copy (before commit e45c633) printed a linearity of 1290.9% and a gain of -3.70 ps/mV at tt_1p20V_27C. Tracks now end at their last connection, the pitch is 1.2 um, and the bias lines and inputs sit apart from fire, rst and the plates.
+
+Comparator fired at 0.56 V of ramp
+   Each part's nets first rose to the top on a spine of risers at the part's right edge, so every internal net of the comparator ran the width of the part twice and carried 40 to 60 fF. The comparator then fired about 4 ns after the crossing, once its ramp had reached 0.56 V, and did not clear within the reset pulse. The linearity was 121% at tt_1p20V_27C on that working copy. Each riser now stands near the middle of its net's connections, the comparator's internal nets carry 6 to 17 fF, and the ramp overshoots its input by about 0.14 V against 0.05 V on the schematic.
+
+Ramp node wiring of about 160 fF
+   The extracted ramp nodes carried 150 to 170 fF of wiring against the 10 fF estimate, which, from the slope of the ramp, would have cut the trim step and the trim range by about 11% and taken the range below 40 mV. Part of it couples to nodes that follow the ramp (the other ramp, the switch's drain). The ramp capacitor was cut from 44 to 34 units, and a 22 ns copy of the vtc deck run on the extraction at tt_1p20V_27C gave a slope of 102 mV/ns, against 101 mV/ns for the 44-unit schematic.
+
+Ramps differ by 0.9% in slope
+   The ring columns of the array sit beside core p's outer columns, so rampp carries about 8 fF more to vss than rampn (51 against 43 fF) and core n ramps 0.9% faster. This moves the offset by about 2 mV, which the trim takes up, and leaves the linearity alone. It is not mended.
+
+Trim range short on the extracted core, open
+   With the core simulated from its extraction, the trim bench (``signoff sim signoff/intvtc.toml trim``) gave -39.35 and +37.28 mV at tt_1p20V_27C and -39.05 and +37.38 mV at ff_1p32V_m40C, against the specification's 40 mV, with a largest step of 2.94 and 2.76 mV. The steps are no longer even. At tt_1p20V_27C the first step is 31.0 ps, most steps lie between 24.4 and 27.9 ps, and the step from code 15 to 16 is 20.8 ps, so the small groups act larger than their unit count, against the group of 16. Two causes are seen in the extraction. The ramps couple to each other by about 38 fF, which takes about 3% off every lift, and the bottom-plate wiring of each group carries 20 to 85 fF and couples to its neighbours and to the ramps. Routing the bottom plates out of the array's far edge, away from the top-plate straps, and a column order with fewer p-n boundaries are the next steps. Both rows stand on the pending list.
+
 Whole channel
 -------------
 
