@@ -13,9 +13,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# every configuration in signoff/, the limits files aside
 signoff:
-	signoff run $(CONFIG)
-	signoff run signoff/vtc_core.toml
+	status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # the whole channel at one corner, printing the staircase's codes
 chain:

@@ -59,7 +59,6 @@ proc convert {name header code mode inputs} {
     set deck "offset search step $name
 .include $header
 .include $::env(SIGNOFF_NETLIST)
-.include $root/cells/vtc_core.spice
 
 vdd vdd 0 $vdd
 iref iref 0 dc 10u
