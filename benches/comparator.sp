@@ -1,0 +1,119 @@
+comparator delay and threshold on the core's own ramps
+.include cells/vtc_core.spice
+
+.param vcm = 0.25
+
+* supply, reference current and vref
+vdd vdd 0 {vdd}
+iref iref 0 dc 10u
+vcm cm_source 0 {vcm}
+rvref cm_source vref 1k
+
+* warm-up at zero input, then -150, 0 and +150 mV, each set inside the reset pulse
+vinp p_source 0 pwl(0 {vcm}
++ 11.10n {vcm} 11.15n {vcm - 0.075}
++ 21.10n {vcm - 0.075} 21.15n {vcm}
++ 31.10n {vcm} 31.15n {vcm + 0.075})
+vinn n_source 0 pwl(0 {vcm}
++ 11.10n {vcm} 11.15n {vcm + 0.075}
++ 21.10n {vcm + 0.075} 21.15n {vcm}
++ 31.10n {vcm} 31.15n {vcm - 0.075})
+rinp p_source vinp 1k
+rinn n_source vinn 1k
+rfrcp cm_source frcp 1k
+rfrcn cm_source frcn 1k
+
+* normal mode, trim code 16
+vtmode1 tmode1 0 0
+vtmode0 tmode0 0 0
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* clock from a 50 ohm source with 50 ps edges
+vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclk clk_source clk 50
+
+xbias vdd 0 iref vbp vbc vbt vbl bias
+xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
+xclock vdd 0 clk rst rstb plate plateb clock_gen
+xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
+
+* vref decoupling, 4 x 2.5 pF
+xdecouple0 vref 0 cap_cmim w=40.8u l=40.8u
+xdecouple1 vref 0 cap_cmim w=40.8u l=40.8u
+xdecouple2 vref 0 cap_cmim w=40.8u l=40.8u
+xdecouple3 vref 0 cap_cmim w=40.8u l=40.8u
+
+* fire loads: arbiter and the first buffer of each line path
+xarbiter vdd 0 firep firen pfirst pfirstb arbiter
+xbufferp1 stopin firep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbufferp2 stopin firep 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xbuffern1 startin firen vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbuffern2 startin firen 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* representative gate load of the line's foot devices on vbl
+xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
+
+* supply current of both comparators through their vdd devices
+.save v(vdd) v(firep) v(firen) v(inp) v(inn) v(xcore.rampp) v(xcore.rampn)
+.save @n.xcore.xcomparep.xm1.nsg13_lv_pmos[ids] @n.xcore.xcomparep.xm4.nsg13_lv_pmos[ids]
++ @n.xcore.xcomparep.xm15.nsg13_lv_pmos[ids] @n.xcore.xcomparep.xm17.nsg13_lv_pmos[ids]
++ @n.xcore.xcomparep.xm19.nsg13_lv_pmos[ids] @n.xcore.xcomparep.xm20.nsg13_lv_pmos[ids]
++ @n.xcore.xcomparen.xm1.nsg13_lv_pmos[ids] @n.xcore.xcomparen.xm4.nsg13_lv_pmos[ids]
++ @n.xcore.xcomparen.xm15.nsg13_lv_pmos[ids] @n.xcore.xcomparen.xm17.nsg13_lv_pmos[ids]
++ @n.xcore.xcomparen.xm19.nsg13_lv_pmos[ids] @n.xcore.xcomparen.xm20.nsg13_lv_pmos[ids]
+
+.control
+tran 5p 41n
+let half = v(vdd)[0]/2
+
+* each comparator's delay from its ramp crossing its input, and its threshold at firing
+let worst = 0
+let conversion = 1
+while conversion <= 3
+  let edge = 1n + 10n*conversion
+  meas tran cross_p when v(xcore.rampp)=v(inp) rise=1 td=$&edge
+  meas tran cross_n when v(xcore.rampn)=v(inn) rise=1 td=$&edge
+  meas tran fire_p when v(firep)=$&half rise=1 td=$&edge
+  meas tran fire_n when v(firen)=$&half rise=1 td=$&edge
+  meas tran ramp_p find v(xcore.rampp) at=fire_p
+  meas tran ramp_n find v(xcore.rampn) at=fire_n
+  meas tran input_p find v(inp) at=fire_p
+  meas tran input_n find v(inn) at=fire_n
+  let delay_p = (fire_p - cross_p)*1e9
+  let delay_n = (fire_n - cross_n)*1e9
+  if delay_p > worst
+    let worst = delay_p
+  end
+  if delay_n > worst
+    let worst = delay_n
+  end
+  if conversion = 2
+    let threshold_p = (ramp_p - input_p)*1e3
+    let threshold_n = (ramp_n - input_n)*1e3
+  end
+  echo "delay_ns_$&conversion = $&delay_p $&delay_n"
+  let conversion = conversion + 1
+end
+
+* average over the zero-input conversion
+let supply = (@n.xcore.xcomparep.xm1.nsg13_lv_pmos[ids] + @n.xcore.xcomparep.xm4.nsg13_lv_pmos[ids]
++ + @n.xcore.xcomparep.xm15.nsg13_lv_pmos[ids] + @n.xcore.xcomparep.xm17.nsg13_lv_pmos[ids]
++ + @n.xcore.xcomparep.xm19.nsg13_lv_pmos[ids] + @n.xcore.xcomparep.xm20.nsg13_lv_pmos[ids]
++ + @n.xcore.xcomparen.xm1.nsg13_lv_pmos[ids] + @n.xcore.xcomparen.xm4.nsg13_lv_pmos[ids]
++ + @n.xcore.xcomparen.xm15.nsg13_lv_pmos[ids] + @n.xcore.xcomparen.xm17.nsg13_lv_pmos[ids]
++ + @n.xcore.xcomparen.xm19.nsg13_lv_pmos[ids] + @n.xcore.xcomparen.xm20.nsg13_lv_pmos[ids])
+meas tran supply_a avg supply from=21n to=31n
+let supply_ua = supply_a*1e6
+let power_uw = supply_ua*v(vdd)[0]
+
+echo "delay_ns = $&worst"
+echo "threshold_mv = $&threshold_p"
+echo "threshold_n_mv = $&threshold_n"
+echo "supply_ua = $&supply_ua"
+echo "power_uw = $&power_uw"
+.endc
+.end
