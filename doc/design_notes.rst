@@ -36,6 +36,30 @@ Comparator too slow at 25 uA
 A fixed pull-up against plus, tried and dropped
    Comparing plus against a fixed current from vbt made the decision depend on the first stage's common mode, so the delay ran from 0.28 to 0.60 ns over the input range. The plus-against-minus mirror was kept.
 
+Threshold sigma of 17.5 mV from near-minimum loads
+   This is the second attempt at ``offset_trimmed_mismatch``. Thirty copies of the first cut, each with its own mismatch draw, on one 100 mV/ns ramp from a bench source at tt 1.2 V 27 C (a scratch deck outside the project), gave a threshold sigma of 17.5 mV and delays from 0.37 to 1.07 ns. The diode loads, latch, copies and mirror of 0.04 to 0.2 um² each had 9 to 20 mV of threshold mismatch, and a device that carries the pair's current refers its mismatch to the input by its transconductance over the pair's, which is near 1 for NMOS in moderate inversion. The first stage now works into rppd loads, whose mismatch refers as 0.1 mV, and its output drives a second PMOS pair into NMOS diodes, where the first stage's gain of about 3 divides their mismatch. The same scratch deck gives a sigma of 3.8 mV. On the core's own ramps the comparator bench gives a threshold sigma of 3.39 mV for comparator P and 3.48 mV for comparator N over its 30 fixed-seed samples (``signoff sim signoff/intvtc.toml comparator --corner tt_1p20V_27C --samples 30 -j 3`` on commit dd0095c). The offset bench over the 10 locked samples gives untrimmed offsets from -7.67 to +3.19 mV and trimmed offsets from -0.87 to +1.18 mV, so the search never reaches the end of the trim span (``signoff sim signoff/intvtc.toml offset --samples 10 -j 3``, same commit).
+
+NMOS loads sized for matching, tried and dropped
+   With diode loads of 2 x 0.75 um and copies of the same size behind a 32 um pair at a 50 uA tail, the sigma was 3.1 mV but the delay 1.0 ns, since each output carried about 35 fF. At a 100 uA tail with 2 x 0.3 um diodes the lag fell to 0.38 ns but the sigma rose to 6.2 mV, of which the diodes gave 5.3 mV and the copies 3.9 mV (same scratch deck, mismatch on one device group at a time).
+
+Early threshold of the single-ended mirror, dropped
+   The trip node's balance against the PMOS mirror gave the 100 uA version a systematic threshold of about -19 mV at typical, and it fired with its ramp 28 mV below its input at ss_1p08V_110C. Its delay read 0.19 ns at typical although it lagged the ramp by 0.38 ns. Behind the poly-loaded first stage the same offset is divided by the gain and lies between -1 and +7 mV.
+
+Cross-coupled pair on the second-stage diodes, tried and dropped
+   Pairs at 1.2 to 1.5 times the diodes added 17 to 30 mV of hysteresis to the threshold and slowed the decision to 0.75 to 0.93 ns. The cross-coupled hold is now the keeper on trip, which forms a latch with the output inverter and holds fire until rst.
+
+Second-stage tail switched off once fired, dropped
+   A PMOS switch in the 40 uA tail, opened by fire, saved 41 uA of the 239 uA that both comparators draw, but its drain step reached vbt through the tail device's gate. The firing comparator then moved the other one's delay while that one was still deciding, and ``vtc.linearity_pct`` rose from 0.10 to 0.24% at tt_1p20V_27C with a 5 ps ripple in the residuals (vtc bench on commit f6e9a88 with and without the switch). Only the trip stage's mirror is switched off.
+
+Largest trim step 2.99 mV with the new comparator
+   The poly-loaded input pair loads the ramp about 3% less than the first cut's at ss_1p08V_m40C, so the gain there fell from 12.09 to 11.74 ps/mV and ``trim.step_mv`` rose from 2.89 to 2.99 mV (trim bench at the four corners on commit f6e9a88). At ff_1p32V_m40C the load hardly moved and ``trim.high_mv`` stayed at 41.2 mV. The ramp capacitors went from 19.3 to 19.5 um square, which gives a largest step of 2.96 mV at ss_1p08V_m40C and a high end of 40.77 mV at ff_1p32V_m40C (commit dd0095c).
+
+Delay 0.71 ns at typical, open
+   ``comparator.delay_ns`` is 0.71 ns at tt_1p20V_27C and 0.79, 0.82 and 0.62 ns at ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C (``signoff sim signoff/intvtc.toml comparator -j 3`` on commit dd0095c), against 0.35 ns at typical and 0.5 ns at every corner. The first stage lags the ramp by about 0.2 ns, because the pair's drains and the poly loads put about 24 fF on each output, the second stage adds 0.15 ns and the trip node about 0.3 ns. Over the variants tried, a lower sigma cost a longer lag at the same current. Doubling both tails shortened the lag only from about 0.72 to 0.66 ns (scratch deck), since the second stage and the trip node hardly speed up with it, and the faster NMOS-loaded first stage missed the sigma by 1.5 times. The rows cannot be met by sizing alone within the power. The next step is to store the offset during the reset pulse, which leaves the devices free to be sized for speed.
+
+Comparator power 0.29 mW at typical
+   Both comparators draw 239 uA at tt_1p20V_27C (``comparator.supply_ua``, commit dd0095c), against about 72 uA for the first cut, taken from the difference of the total supply in a copy of the comparator bench's deck run with either cell. The 50 uA and 40 uA tails run all the time, and only the trip stage turns off once fired, because switching the tails moves vbt. This is about 0.2 mW more than the first cut, which puts the channel near 1.34 mW against the specification's 1.5 mW. The chain bench was not run on this comparator.
+
 Trim divider
 ------------
 
