@@ -156,5 +156,5 @@ Operating point failed at ss_1p08V_m40C and ff_1p32V_m40C
 Supply power 1.566 mW at typical
    The first whole-channel run (chain bench at tt_1p20V_27C) drew 1.566 mW against the specification's 1.5 mW. A split of the supply by block showed the comparators at about 0.2 mW against 0.08 mW in the plan, the bias block at 65 uW, and the line, replica, samplers and trees at about 0.93 mW against 0.65 mW. Three changes followed: the comparator tail was brought back to its planned 25 uA with a second stage that turns off once it has fired, the bias block's extra branches were cut to 2.5 uA, and the line's pull-ups were cut off during reset. The same bench then gave 1.135 mW (``chain.power_mw``).
 
-Trimmed offset of one mismatch sample at 12.5 mV, open
-   The offset bench over the 10 fixed-seed samples at tt_1p20V_27C gave untrimmed offsets from -11.8 to +53.8 mV, against a sigma of 4 mV in the plan. Sample 3 lies beyond the trim span, so its search ends at code 31 and 12.5 mV remains (``offset.trimmed_mv``). A copy of that sample's code-16 deck from the offset bench, with the ramps saved and run at zero input (2026-12-21, 21:00 UTC), showed comparator P firing 259 ps after its ramp crossed its input and comparator N 845 ps after, while the two ramp slopes agreed within 1%. The comparator's delay, set by a slow first stage into a second stage of near-minimum devices, is therefore what mismatch moves. An earlier comparator, with a stronger latch and before its second stage was cut for power, kept all 10 samples between -1.1 and 1.7 mV after trim. The fix is a decision time that mismatch cannot stretch (a regenerative latch that fires a fixed time after the crossing, or larger second-stage devices). This is the first recorded attempt at the row, which stays on the pending list.
+Trimmed offset of one mismatch sample at 12.5 mV
+   The offset bench over the 10 fixed-seed samples at tt_1p20V_27C gave untrimmed offsets from -11.8 to +53.8 mV, against a sigma of 4 mV in the plan. Sample 3 lies beyond the trim span, so its search ends at code 31 and 12.5 mV remains (``offset.trimmed_mv``). A copy of that sample's code-16 deck from the offset bench, with the ramps saved and run at zero input (2026-12-21, 21:00 UTC), showed comparator P firing 259 ps after its ramp crossed its input and comparator N 845 ps after, while the two ramp slopes agreed within 1%. The comparator's delay, set by a slow first stage into a second stage of near-minimum devices, is therefore what mismatch moves. An earlier comparator, with a stronger latch and before its second stage was cut for power, kept all 10 samples between -1.1 and 1.7 mV after trim. The fix is a decision time that mismatch cannot stretch (a regenerative latch that fires a fixed time after the crossing, or larger second-stage devices). This was the first recorded attempt at the row. The second, the poly-loaded comparator described under Comparator, holds all ten samples within 1.2 mV after trim (``signoff sim signoff/intvtc.toml offset --samples 10`` on commit dd0095c), and the row is met.
