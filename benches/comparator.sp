@@ -41,11 +41,11 @@ xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
 xclock vdd 0 clk rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 
-* vref decoupling, 4 x 2.5 pF
-xdecouple0 vref 0 cap_cmim w=40.8u l=40.8u
-xdecouple1 vref 0 cap_cmim w=40.8u l=40.8u
-xdecouple2 vref 0 cap_cmim w=40.8u l=40.8u
-xdecouple3 vref 0 cap_cmim w=40.8u l=40.8u
+* vref decoupling, 4 x 7.5 pF
+xdecouple0 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple1 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple2 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple3 vref 0 cap_cmim w=70.7u l=70.7u
 
 * fire loads: arbiter and the first buffer of each line path
 xarbiter vdd 0 firep firen pfirst pfirstb arbiter
@@ -57,14 +57,7 @@ xbuffern2 startin firen 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 * representative gate load of the line's foot devices on vbl
 xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
 
-* supply current of both comparators through their vdd devices
 .save v(vdd) v(firep) v(firen) v(inp) v(inn) v(xcore.rampp) v(xcore.rampn)
-.save @n.xcore.xcomparep.xm1.nsg13_lv_pmos[ids] @n.xcore.xcomparep.xm4.nsg13_lv_pmos[ids]
-+ @n.xcore.xcomparep.xm15.nsg13_lv_pmos[ids] @n.xcore.xcomparep.xm17.nsg13_lv_pmos[ids]
-+ @n.xcore.xcomparep.xm19.nsg13_lv_pmos[ids] @n.xcore.xcomparep.xm20.nsg13_lv_pmos[ids]
-+ @n.xcore.xcomparen.xm1.nsg13_lv_pmos[ids] @n.xcore.xcomparen.xm4.nsg13_lv_pmos[ids]
-+ @n.xcore.xcomparen.xm15.nsg13_lv_pmos[ids] @n.xcore.xcomparen.xm17.nsg13_lv_pmos[ids]
-+ @n.xcore.xcomparen.xm19.nsg13_lv_pmos[ids] @n.xcore.xcomparen.xm20.nsg13_lv_pmos[ids]
 
 .control
 tran 5p 41n
@@ -99,21 +92,8 @@ while conversion <= 3
   let conversion = conversion + 1
 end
 
-* average over the zero-input conversion
-let supply = (@n.xcore.xcomparep.xm1.nsg13_lv_pmos[ids] + @n.xcore.xcomparep.xm4.nsg13_lv_pmos[ids]
-+ + @n.xcore.xcomparep.xm15.nsg13_lv_pmos[ids] + @n.xcore.xcomparep.xm17.nsg13_lv_pmos[ids]
-+ + @n.xcore.xcomparep.xm19.nsg13_lv_pmos[ids] + @n.xcore.xcomparep.xm20.nsg13_lv_pmos[ids]
-+ + @n.xcore.xcomparen.xm1.nsg13_lv_pmos[ids] + @n.xcore.xcomparen.xm4.nsg13_lv_pmos[ids]
-+ + @n.xcore.xcomparen.xm15.nsg13_lv_pmos[ids] + @n.xcore.xcomparen.xm17.nsg13_lv_pmos[ids]
-+ + @n.xcore.xcomparen.xm19.nsg13_lv_pmos[ids] + @n.xcore.xcomparen.xm20.nsg13_lv_pmos[ids])
-meas tran supply_a avg supply from=21n to=31n
-let supply_ua = supply_a*1e6
-let power_uw = supply_ua*v(vdd)[0]
-
 echo "delay_ns = $&worst"
 echo "threshold_mv = $&threshold_p"
 echo "threshold_n_mv = $&threshold_n"
-echo "supply_ua = $&supply_ua"
-echo "power_uw = $&power_uw"
 .endc
 .end
