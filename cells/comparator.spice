@@ -14,10 +14,11 @@ xr2 b vss vss rppd w=1u l=20u
 * second stage, 40 uA, pmos pair into an nmos mirror
 * trip is the pair's own drain, so no copy or pmos mirror sits in the path
 xm4 tail2 vbt vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
-xm5 trip b tail2 tail2 sg13_lv_pmos w=3u l=0.15u ng=2
-xm6 down a tail2 tail2 sg13_lv_pmos w=3u l=0.15u ng=2
-xm7 down down vss vss sg13_lv_nmos w=2u l=0.4u ng=1
-xm8 trip down vss vss sg13_lv_nmos w=2u l=0.4u ng=1
+xm5 trip b tail2 tail2 sg13_lv_pmos w=4u l=0.2u ng=2
+xm6 down a tail2 tail2 sg13_lv_pmos w=4u l=0.2u ng=2
+* long mirror: its mismatch reaches the input as gm over the pair's gm, divided by the first stage's gain
+xm7 down down vss vss sg13_lv_nmos w=2u l=0.8u ng=1
+xm8 trip down vss vss sg13_lv_nmos w=2u l=0.8u ng=1
 
 * clear
 xm9 down rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
