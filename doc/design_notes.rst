@@ -54,11 +54,70 @@ Second-stage tail switched off once fired, dropped
 Largest trim step 2.99 mV with the new comparator
    The poly-loaded input pair loads the ramp about 3% less than the first cut's at ss_1p08V_m40C, so the gain there fell from 12.09 to 11.74 ps/mV and ``trim.step_mv`` rose from 2.89 to 2.99 mV (trim bench at the four corners on commit f6e9a88). At ff_1p32V_m40C the load hardly moved and ``trim.high_mv`` stayed at 41.2 mV. The ramp capacitors went from 19.3 to 19.5 um square, which gives a largest step of 2.96 mV at ss_1p08V_m40C and a high end of 40.77 mV at ff_1p32V_m40C (commit dd0095c).
 
-Delay 0.71 ns at typical, open
+Delay 0.71 ns at typical, second attempt
    ``comparator.delay_ns`` is 0.71 ns at tt_1p20V_27C and 0.79, 0.82 and 0.62 ns at ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C (``signoff sim signoff/intvtc.toml comparator -j 3`` on commit dd0095c), against 0.35 ns at typical and 0.5 ns at every corner. The first stage lags the ramp by about 0.2 ns, because the pair's drains and the poly loads put about 24 fF on each output, the second stage adds 0.15 ns and the trip node about 0.3 ns. Over the variants tried, a lower sigma cost a longer lag at the same current. Doubling both tails shortened the lag only from about 0.72 to 0.66 ns (scratch deck), since the second stage and the trip node hardly speed up with it, and the faster NMOS-loaded first stage missed the sigma by 1.5 times. The rows cannot be met by sizing alone within the power. The next step is to store the offset during the reset pulse, which leaves the devices free to be sized for speed.
 
 Comparator power 0.29 mW at typical
-   Both comparators draw 239 uA at tt_1p20V_27C (``comparator.supply_ua``, commit dd0095c), against about 72 uA for the first cut, taken from the difference of the total supply in a copy of the comparator bench's deck run with either cell. The 50 uA and 40 uA tails run all the time, and only the trip stage turns off once fired, because switching the tails moves vbt. This is about 0.2 mW more than the first cut, which puts the channel near 1.34 mW against the specification's 1.5 mW. The chain bench was not run on this comparator.
+   Both comparators of the second attempt drew 239 uA at tt_1p20V_27C (``comparator.supply_ua``, commit dd0095c), against about 72 uA for the first cut. The bench took that figure from the drain currents of the comparators' vdd devices by instance name, which the extracted core does not have, so the bench no longer prints a supply figure and the current is now given from a separate run (below).
+
+Figures for the third attempt
+   The figures in the entries below, unless they name a ``signoff sim`` run, come from a scratch copy of the comparator bench (outside the project) with the 30 pF vref decoupling of the vtc bench and both comparators on a vdd source of their own, whose current is averaged over the zero-input conversion (21 to 31 ns). That copy gives 0.712 ns and 232 uA for the second attempt's comparator at tt_1p20V_27C, against 0.712 ns from ``signoff sim`` of the bench with 10 pF on vref on commit e5e367d. In that comparator a and b crossed 0.23 ns after the ramp crossed its input, up and down 0.33 ns after, and fire rose 0.68 ns after.
+
+Trip node behind two mirrors
+   In the second attempt the second stage's diodes, their copies and the PMOS mirror put three nodes between the first stage and trip, and trip swung from 1.14 V to the inverter's threshold near 0.45 V. The third attempt tried a five-device second stage: trip is the drain of the pair device on b, against an NMOS mirror of the device on a, so the b side reaches trip directly. With the second attempt's first stage this alone gave 0.61 ns and 198 uA, since the switched trip mirror and its current are gone.
+
+Narrow input pair of the same area, tried and dropped
+   A 12u/0.5u pair halves the drain capacitance on a and b but also the transconductance at 25 uA. In an AC deck of the first stage with its second-stage load the gain fell from 3.25 to 2.11 and the -3 dB frequency rose from 0.90 to 1.48 GHz, so the gain-bandwidth stayed near 3 GHz and the delay moved only from 0.71 to 0.70 ns.
+
+First stage at 75 uA
+   At a fixed pair the first stage's gain-bandwidth grows with its tail: 2.9 GHz at 50 uA with 8 kohm loads, 4.0 GHz at 75 uA with 5.3 kohm (gain 2.87) and 5.1 GHz at 100 uA with 4 kohm (gain 2.61), from the same AC deck. With a 30u copy of the vbt diode for 75 uA, a and b cross about 0.16 ns after the ramp does instead of 0.23 ns. With the five-device second stage and a 1u/1u output inverter this gave 0.54 ns at 245 uA. On the second attempt's circuit the same change, with a 1 um long inverter NMOS, gave 0.69 ns at 285 uA.
+
+Cascode in the first stage, tried and dropped
+   PMOS cascodes with their gates on vss would keep the pair's drain capacitance off a and b, but their sources sat near 0.45 V, so at a 0.25 V input the pair left saturation and the gain fell from 3.25 to between 2.1 and 2.8 (AC deck). There is no headroom for a cascode between a 0.18 V input and 0.2 V loads at 1.08 V.
+
+Output inverter threshold near the trip node's rest level, dropped
+   In the five-device stage trip rests near the second stage's tail node (0.72 to 0.8 V) rather than at vdd, because the device that feeds it enters triode. A stronger inverter PMOS moves the threshold toward that level and shortens the delay (2u/0.5u: 0.40 ns, 3u/0.4u: 0.39 ns at typical), but the threshold follows vdd while the rest level follows the PMOS threshold voltage. At ff_1p32V_m40C the 2u/0.5u inverter fired 0.12 to 0.15 ns after the crossing in two conversions and 2.25 ns late in the third, after rising partway before the crossing, and 3u/0.4u fired before it. The same two gave 0.62 and 0.68 ns at ss_1p08V_m40C (the second with a 4u/0.2u second-stage pair and a stronger restore device). A 1u/1u inverter gave 0.50 ns at typical, 0.68 ns at ss_1p08V_m40C and 0.33 ns at ff_1p32V_m40C. A 1.5u/0.7u inverter fired cleanly at every corner.
+
+Stronger hold device, dropped
+   A 1 um hold device on trip, against the 1 um restore device, left fire stuck high through the reset pulse, so no conversion was measured. 
+Three-inverter output with an early hold, dropped
+   A small first inverter with a low threshold, whose output drove the hold device, and two larger inverters after it gave 0.55 ns at typical and 0.78 ns at ss_1p08V_m40C, because trip had to fall further before the first inverter switched.
+
+Threshold sigma of 4.32 mV with a small second stage
+   With a 3u/0.15u second-stage pair and a 2u/0.4u mirror the delay was 0.44 ns at tt_1p20V_27C, 0.63 and 0.64 ns at ss_1p08V_110C and ss_1p08V_m40C and 0.25 ns at ff_1p32V_m40C, but ``comparator.threshold_mv`` had a sigma of 4.32 mV for comparator P and 3.70 mV for comparator N (``signoff sim signoff/intvtc.toml comparator -j 3 --schematic`` on commit 4b9343b), against at most 4 mV. The mirror's threshold mismatch (about 4.4 mV for each 0.8 um² device) reaches the input as its transconductance over the second-stage pair's, divided by the first stage's gain of 2.9, and the small pair's about 3.3 mV is divided by that gain alone. With the pair at 4u/0.2u and the mirror at 2u/0.8u the delay grew by about 65 ps at typical and 56 ps at ss_1p08V_m40C (scratch deck), and the sigma fell to 3.28 mV (below).
+
+Offset storage during the reset pulse, not built
+   The second attempt proposed storing the offset during the reset pulse. Throughout that pulse the ramp is held at 0 V while the input sits at 0.18 to 0.33 V, so the pair is fully steered and there is no balanced point to store. Storing the offset at the operating point would need the ramp side of the pair moved onto the input during the pulse, through a switch in series with the ramp node or on the plate of a coupling capacitor, and the charge of that capacitor at the input voltage (about 25 fC for 100 fF) would then land on the ramp node when the pulse ends, moving the ramp's start by an amount that follows the input. The settling would also have to finish within the 1.0 to 1.6 ns pulse at the slow corners. It was judged not to fit in this attempt and was not simulated.
+
+Five-device comparator, best delay found, dropped
+   The fastest comparator of the third attempt that held the threshold sigma had the 75 uA first stage, the five-device second stage on 40 uA with a 4u/0.2u pair and a 2u/0.8u mirror, the 0.3 um hold device and the 1.5u/0.7u inverter. ``comparator.delay_ns`` was 0.506 ns at tt_1p20V_27C, 0.717 ns at ss_1p08V_110C, 0.693 ns at ss_1p08V_m40C and 0.288 ns at ff_1p32V_m40C, and ``comparator.threshold_mv`` had a sigma of 3.28 mV for comparator P and 2.89 mV for comparator N over 30 samples (``signoff sim signoff/intvtc.toml comparator -j 3 --schematic`` on commit 2f5ac34). Both comparators drew 247 uA at typical in the scratch deck, and 231 to 266 uA over 10 of its mismatch samples.
+
+   It was dropped for two failures. The vtc bench gave ``vtc.linearity_pct`` of 5.75% at ss_1p08V_m40C, against at most 3% (0.14, 0.10 and 0.20% at the other corners, ``signoff sim signoff/intvtc.toml vtc --corner NAME -j 1 --schematic`` on the same commit), while the second attempt's comparator gives 0.04% at that corner in the same bench. Core P's fire times over the 13 levels were no longer evenly spaced (0.30 ns for the first 12.5 mV step, 0.06 ns near zero input), and the ramp itself had changed: its slope between 2.5 and 3.0 ns after the clock edge ran from 94 to 116 mV/ns depending on the input, before any comparator had fired. The likely cause is the first stage's tail, whose 75 uA leaves little headroom at 1.08 V and -40 C as the tail node rises with the ramp, so the pair's load on the ramp node changes with its input, but this was not confirmed. The offset bench also failed on 3 of its 10 samples (5, 7 and 9), where the operating point found no solution by gmin or source stepping and the bench stops on the warning (``signoff sim signoff/intvtc.toml offset --corner tt_1p20V_27C --samples 10 -j 3 --schematic``, same commit). At DC the ramp core and its comparator form a loop, and the solver must find the point where fire sits between the rails. The second attempt's comparator can also rest with fire latched high, because fire switches its trip mirror off, which is likely why its operating points converge. Operating points of the same 79 decks with a 2 um restore device failed on 3 other decks, and with a 2u/0.5u inverter converged on all of them, but that inverter fires before the crossing at ff_1p32V_m40C, so no sizing fixed this reliably. The nominal offset bench gave ``offset.trimmed_mv`` of 1.605 mV, against 1.608 mV with the second attempt's comparator on the same schematic.
+
+Delay rows, third attempt, open
+   This is the third attempt at ``comparator_delay`` and ``comparator_delay_typical``. The comparator kept is the second attempt's, because the only faster one found that held the sigma broke the linearity and the offset bench (above). Its figures on the current bench are in the next entry.
+
+   The delay is out of reach within 250 uA for both comparators and a threshold sigma of 4 mV, for these reasons, given for the five-device comparator. The first stage is a single pole, and its lag behind a ramp equals its time constant, its gain over its gain-bandwidth. The gain must be near 3, because it divides the second stage's and the mirror's mismatch, which already take the sigma to 3.3 mV, and the gain-bandwidth is set by the pair's transconductance over about 23 fF on each output, most of it the drains of the 6 um² pair that matching needs. That gives 4.0 GHz at 75 uA and a lag of 0.16 ns at typical. After it, trip must move about 0.3 V to the inverter's threshold, driven by a current that grows linearly from the crossing, so the time goes as the square root of the trip node's capacitance times that swing over the second stage's transconductance, the first stage's gain and the ramp slope, which is about 0.3 ns at typical. Both parts shorten only as the current grows, and doubling both tails would take both comparators near 460 uA. A latch does not help at these currents, because its time constant (about 20 fF over 0.2 mS, 0.1 ns) needs about 0.45 ns to resolve a few mV, and a latch that exists before the crossing holds the state the ramp left it in, since each ramp starts 0.18 to 0.33 V below its input, which is the 17 to 30 mV of hysteresis of the second attempt. The tails cannot be switched off after firing to spend more current while deciding, because every tail hangs on the shared vbt. A slow-corner delay of 0.5 ns would need about 0.35 ns at typical, at the ratio of 1.37 to 1.42 between the slow corners and typical of the five-device comparator.
+
+   The schematic carries no wire load on the comparator's internal nets. The extraction of the drawn core gave them 6 to 17 fF, so a drawn comparator will be slower than these figures.
+
+Comparator figures of the kept circuit
+   The kept circuit is the second attempt's. These are its figures on the schematic with the bench's vref decoupling at 30 pF, all on commit 3747224: the comparator bench from ``signoff sim signoff/intvtc.toml comparator -j 2 --schematic``, the vtc bench from ``signoff sim signoff/intvtc.toml vtc --corner NAME -j 1 --schematic`` and the trim bench from ``signoff sim signoff/intvtc.toml trim --corner NAME --samples 0 -j 1 --schematic`` at each corner.
+
+   ========================  ============  =============  =============  =============
+   figure                    tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
+   ========================  ============  =============  =============  =============
+   comparator.delay_ns       0.712         0.799          0.817          0.620
+   vtc.linearity_pct         0.031         0.095          0.044          0.053
+   vtc.gain_ps_per_mv        8.71          9.21           10.06          8.16
+   trim.low_mv               -49.24        -50.17         -50.33         -48.13
+   trim.high_mv              49.03         49.58          50.57          47.81
+   trim.step_mv              3.26          3.34           3.35           3.17
+   trim.step_spread_pct      0.75          2.05           0.63           1.01
+   trim.monotonic            1             1              1              1
+   ========================  ============  =============  =============  =============
+
+   Over the comparator bench's 30 samples the threshold sigma is 3.61 mV for comparator P and 3.94 mV for comparator N. The offset bench over its 10 samples (``signoff sim signoff/intvtc.toml offset --corner tt_1p20V_27C --samples 10 -j 2 --schematic``, same commit) gives untrimmed offsets from -5.61 to +9.07 mV and trimmed offsets from -0.95 to +1.57 mV, and 1.61 mV without mismatch. Both comparators draw 232 uA at typical in the scratch deck. The trim steps of 3.17 to 3.35 mV and the nominal trimmed offset of 1.61 mV exceed the trim and stretch limits on the schematic alone, because the ramp capacitors are sized for the extracted core's ramp wiring, which the schematic lacks. The gain is 8.7 ps/mV at typical for the same reason. The five-device comparator gave the same gain (8.67 ps/mV) and nominal trimmed offset (1.605 mV) there, so neither comes from the comparator.
 
 Trim divider
 ------------
