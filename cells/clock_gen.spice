@@ -5,9 +5,10 @@
 * pulse delay driver
 xm1 delay_drive clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm2 delay_drive clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* pulse width set by 34k of rppd into 24u of mos gate.
+* pulse width set by 23k of rppd into 24u of mos gate.
 * over the corners a long-channel gate chain spread 2.4x and a mim load 1.9x, this rc 1.5x.
-xr1 delay_drive delay_rc vss rppd w=0.5u l=66u
+* the ramps clear in a fraction of the pulse, so it is kept short for the sampling deadline at ss -40 c
+xr1 delay_drive delay_rc vss rppd w=0.5u l=44u
 xm3 vss delay_rc vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xm4 vdd delay_rc vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
 
