@@ -1,7 +1,7 @@
 CONFIG := signoff/intvtc.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: check test pending signoff chain bench
+.PHONY: check test pending signoff chain bench crossings
 
 # what CI runs
 check: test pending signoff
@@ -23,3 +23,7 @@ chain:
 # one bench at one corner, e.g. make bench BENCH=trim CORNER=ss_1p08V_m40C
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossing corners, outside CI, e.g. make crossings BENCHES=clock_gen
+crossings:
+	tclsh crossings/run.tcl $(if $(BENCHES),-benches "$(BENCHES)")
