@@ -1,12 +1,12 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 set rows [measure::read_table [file join $env(SIGNOFF_DIR) chain.dat] 66]
-if {[llength $rows] != 14} {
-    error "chain.dat: [llength $rows] conversions, 14 expected"
+if {[llength $rows] != 15} {
+    error "chain.dat: [llength $rows] conversions, 15 expected"
 }
 set vdd $env(SIGNOFF_VDD)
 
-# conversion 0 is the warm-up, 1 to 12 the staircase, 13 zero input
+# conversion 0 is the warm-up, 1 to 12 the staircase, 13 zero input, 14 the full-scale ramp
 set codes {}
 set first_errors 0
 foreach row [lrange $rows 1 end] {
@@ -16,6 +16,9 @@ foreach row [lrange $rows 1 end] {
     set first [measure::thermometer_code [list [lindex $row 65]] $vdd]
     puts "code_$conversion = $code"
     puts "first_$conversion = $first"
+    if {$conversion == 13} {
+        set code_zero $code
+    }
     if {$conversion <= 12} {
         lappend codes $code
 
@@ -29,5 +32,5 @@ foreach row [lrange $rows 1 end] {
 puts "monotonic = [measure::strictly_increasing $codes]"
 puts "code_low = [lindex $codes 0]"
 puts "code_high = [lindex $codes end]"
-puts "code_zero = $code"
+puts "code_zero = $code_zero"
 puts "first_errors = $first_errors"
