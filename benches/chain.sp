@@ -3,9 +3,10 @@ chain staircase of the whole channel at 100 MS/s
 .include cells/tdc.spice
 .include cells/intvtc.spice
 
-* trapezoidal steps of at most 20 ps read the same codes as gear steps of 10 ps with two thirds of the
-* time points, where gear at 50 ps already lost a code at +140 mV
-.options klu method=trap
+* trapezoidal steps of at most 20 ps read the same codes as gear steps of 10 ps, where gear at 50 ps
+* lost a code at +140 mV. trtol 2.1 at reltol 1e-3 allows three times gear's truncation error, which
+* trap's smaller error constant takes back, and the looser newton tolerance saves iterations
+.options klu method=trap reltol=1e-3 trtol=2.1
 
 * staircase levels, differential volts
 .param vcm = 0.25
