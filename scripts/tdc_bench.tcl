@@ -12,7 +12,7 @@ set netlist [open cells/tdc.spice r]
 set replica_stages [llength [regexp -all -inline -line {^xreplica\d+ } [read $netlist]]]
 close $netlist
 
-# ramps of 0.25 V/ns against a 0.25 V input, so core N fires about 1 ns after its ramp starts
+# ramps of 0.25 V/ns against a 0.25 V input, so comparator N crosses 1 ns after its ramp starts
 set ramp_start 2200
 set ramp_rise 2400
 set ramp_top 0.6
