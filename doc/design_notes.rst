@@ -97,7 +97,7 @@ Reset load three times the first estimate
    With the real ramp cores and comparators on rst, its edges were 100 ps at typical and 145 ps at ss_1p08V_110C, and the plate gap fell to 0.128 ns at typical. A three-stage taper to an 8 um / 16 um driver brought every edge under 90 ps.
 
 Reset pulse cut for the sampling deadline
-   At ss_1p08V_m40C the reset ended 1.76 ns after the clock edge, which left the code of a full-scale conversion settling past the next edge (see the whole channel). The ramps need far less. A local copy of the vtc bench, not kept in the project, whose input alternated between +150 and -150 mV showed both ramps within a few microvolts of each other when they restarted, and cutting the resistor from 66 um to 44 um (34 to 23 kohm) moved its firing-time differences by at most 0.3 ps at the four corners. The pulse now lasts 0.87 ns at typical, 1.05 ns at ss_1p08V_110C, 1.15 ns at ss_1p08V_m40C and 0.74 ns at ff_1p32V_m40C (``clock_gen.reset_ns``), and the plate gap still follows its end by 0.11 to 0.27 ns (``clock_gen.gap_ns``), both from ``signoff sim signoff/intvtc.toml clock_gen`` at each corner on commit 3c8ee7a. The vtc and trim rows hold at every corner on the same commit. The shorter pulse takes 0.13 mV off ``trim.high_mv`` at ss_1p08V_110C (41.67 to 41.54 mV) and 0.09 mV off the low end, because the lift in picoseconds falls by 0.2% while the gain rises by 0.1%.
+   At ss_1p08V_m40C the reset ended 1.76 ns after the clock edge, which left the code of a full-scale conversion settling past the next edge (see the whole channel). The ramps need far less. A local copy of the vtc bench, not kept in the project, whose input alternated between +150 and -150 mV showed both ramps within a few microvolts of each other when they restarted, and cutting the resistor from 66 um to 44 um (34 to 23 kohm) moved its firing-time differences by at most 0.3 ps at the four corners. The pulse now lasts 0.87 ns at typical, 1.05 ns at ss_1p08V_110C, 1.15 ns at ss_1p08V_m40C and 0.74 ns at ff_1p32V_m40C (``clock_gen.reset_ns``), and the plate gap still follows its end by 0.11 to 0.27 ns (``clock_gen.gap_ns``), both from ``signoff sim signoff/intvtc.toml clock_gen`` at each corner on commit 3c8ee7a. The vtc, trim and offset rows hold at every corner on the same cells (the offset bench without its mismatch samples, which were not run). The shorter pulse takes 0.13 mV off ``trim.high_mv`` at ss_1p08V_110C (41.67 to 41.54 mV) and 0.09 mV off the low end, because the lift in picoseconds falls by 0.2% while the gain rises by 0.1%.
 
 Arbiter
 -------
