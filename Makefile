@@ -1,7 +1,7 @@
 CONFIG := signoff/intvtc.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: check test pending signoff chain bench layout
+.PHONY: check test pending signoff chain bench layout crossings
 
 # what CI runs
 check: test pending signoff
@@ -37,3 +37,7 @@ layout:
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		../../layout/vtc_core.tcl > magic.log 2>&1 < /dev/null
 	test -s build/layout/vtc_core.gds
+
+# each block's shortest bench at the crossing corners, outside CI, e.g. make crossings BENCHES=clock_gen
+crossings:
+	tclsh crossings/run.tcl $(if $(BENCHES),-benches "$(BENCHES)")
