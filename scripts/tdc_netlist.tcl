@@ -1,4 +1,4 @@
-set replica_stages [expr {$argc > 0 ? [lindex $argv 0] : 31}]
+set replica_stages [expr {$argc > 0 ? [lindex $argv 0] : 28}]
 set lines {}
 
 proc emit {text} {
