@@ -7,9 +7,9 @@
 * core p, trim held at 15.5 units
 xrampp vdd vss vbp vbc rst firep rampp ramp_core
 xcomparep vdd vss vbt rampp inp rst firep comparator
-* ramp capacitor, 34 units of the trim array's size (0.42 pF), sized with the extracted
-* wiring of the ramp node for a ctot of 1.15 pF and 10 ps/mV,
-* interleaved with core n's in the common-centroid array
+* ramp capacitor, 30 units of the trim array's size (0.38 pF), sized on the extracted
+* core for a trim span of about 43 mV at typical and 10 ps/mV, in rows interleaved with
+* core n's in the common-centroid array
 xcapp0 rampp vss cap_cmim w=2.83u l=2.83u
 xcapp1 rampp vss cap_cmim w=2.83u l=2.83u
 xcapp2 rampp vss cap_cmim w=2.83u l=2.83u
@@ -40,18 +40,14 @@ xcapp26 rampp vss cap_cmim w=2.83u l=2.83u
 xcapp27 rampp vss cap_cmim w=2.83u l=2.83u
 xcapp28 rampp vss cap_cmim w=2.83u l=2.83u
 xcapp29 rampp vss cap_cmim w=2.83u l=2.83u
-xcapp30 rampp vss cap_cmim w=2.83u l=2.83u
-xcapp31 rampp vss cap_cmim w=2.83u l=2.83u
-xcapp32 rampp vss cap_cmim w=2.83u l=2.83u
-xcapp33 rampp vss cap_cmim w=2.83u l=2.83u
 xtrimp vdd vss rampp vref plate plateb vss vdd vdd vdd vdd vdd trim_array
 
 * core n, trim from the pins
 xrampn vdd vss vbp vbc rst firen rampn ramp_core
 xcomparen vdd vss vbt rampn inn rst firen comparator
-* ramp capacitor, 34 units of the trim array's size (0.42 pF), sized with the extracted
-* wiring of the ramp node for a ctot of 1.15 pF and 10 ps/mV,
-* interleaved with core p's in the common-centroid array
+* ramp capacitor, 30 units of the trim array's size (0.38 pF), sized on the extracted
+* core for a trim span of about 43 mV at typical and 10 ps/mV, in rows interleaved with
+* core p's in the common-centroid array
 xcapn0 rampn vss cap_cmim w=2.83u l=2.83u
 xcapn1 rampn vss cap_cmim w=2.83u l=2.83u
 xcapn2 rampn vss cap_cmim w=2.83u l=2.83u
@@ -82,10 +78,6 @@ xcapn26 rampn vss cap_cmim w=2.83u l=2.83u
 xcapn27 rampn vss cap_cmim w=2.83u l=2.83u
 xcapn28 rampn vss cap_cmim w=2.83u l=2.83u
 xcapn29 rampn vss cap_cmim w=2.83u l=2.83u
-xcapn30 rampn vss cap_cmim w=2.83u l=2.83u
-xcapn31 rampn vss cap_cmim w=2.83u l=2.83u
-xcapn32 rampn vss cap_cmim w=2.83u l=2.83u
-xcapn33 rampn vss cap_cmim w=2.83u l=2.83u
 xtrimn vdd vss rampn vref plate plateb trim4 trim3 trim2 trim1 trim0 shrt trim_array
 
 .ends vtc_core

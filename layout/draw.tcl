@@ -178,8 +178,9 @@ proc rows::track_add {channel net x} {
 }
 
 # draws the rows and their wiring into the edit cell; returns the part's height and the
-# x of each external net's riser, which ends at the part's top edge
-proc rows::finish {externals} {
+# x of each external net's riser, which ends at the part's top edge, and the y of each side
+# net, whose track runs on to the part's right edge instead
+proc rows::finish {externals {sides {}}} {
     variable rows
     set pitch $::draw::pitch
     set margin $::draw::margin
@@ -330,5 +331,24 @@ proc rows::finish {externals} {
         }
     }
     set right [expr {([tcl::mathfunc::max {*}$taken] + 1) * $pitch}]
-    return [dict create height $y width [expr {max($width, $right)}] ports $ports]
+    set width [expr {max($width, $right)}]
+
+    # side nets
+    set edges {}
+    foreach net $sides {
+        set found 0
+        dict for {channel nets} $tracks {
+            if {[dict exists $nets $net]} {
+                set yt [dict get $nets $net]
+                set x1 [tcl::mathfunc::max {*}[dict get $points [list $channel $net]]]
+                draw::wire metal3 0.2 $x1 $yt $width $yt
+                lappend edges $net $yt
+                incr found
+            }
+        }
+        if {$found != 1} {
+            error "side net $net must lie in exactly one channel"
+        }
+    }
+    return [dict create height $y width $width ports $ports sides $edges]
 }

@@ -1,11 +1,11 @@
-# plate switches of cells/trim_array.spice, one row for each group: group, switch width and
-# fingers; the unit capacitors are drawn in the shared capacitor array
+# plate switches of cells/trim_array.spice, one row for each group from the bottom: group,
+# switch width and fingers; the unit capacitors are drawn in the shared capacitor array
 set trim_groups {
-    4 8   4
-    3 4   2
-    2 2   1
-    1 1   1
     0 0.5 1
+    1 1   1
+    2 2   1
+    3 4   2
+    4 8   4
     h 0.5 1
 }
 
@@ -29,9 +29,11 @@ proc trim_draw {} {
     load trim_array
     rows::begin
     set externals {vdd vss vref plate plateb}
+    set plates {}
     foreach {k w nf} $trim_groups {
         set bit [expr {$k eq "h" ? "half" : "b$k"}]
-        lappend externals $bit p$k
+        lappend externals $bit
+        lappend plates p$k
         set devices {}
         foreach {name d g s b kind wl l nl} $trim_logic {
             set map [list bk $bit bark bar$k lowk low$k stackk stack$k seriesk series$k highk high$k]
@@ -42,5 +44,8 @@ proc trim_draw {} {
         lappend devices [rows::mos xsb$k n p$k low$k vss vss $w 0.13 $nf]
         rows::row $trim_gap $devices
     }
-    return [rows::finish $externals]
+
+    # plates leave on their own row's track at the edge facing the array, so that no plate
+    # runs past the other rows
+    return [rows::finish $externals $plates]
 }
