@@ -15,8 +15,9 @@ set capacitor_rows {n ramp n trim p trim p ramp p ramp p trim n trim n ramp}
 # place in the mirror
 set capacitor_trim {0 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4}
 
-# offsets of the plate lines under a trim row, strip by strip from the exit
-set capacitor_lines {-1.6 1.6 -0.8 0.8 0}
+# offset and layer of the plate lines under a trim row, strip by strip from the exit; the
+# layers alternate so that neighbouring lines do not face each other
+set capacitor_lines {-1.6 metal3 1.6 metal3 -0.8 metal3 0.8 metal3 0 metal3}
 
 # the ramp rows leave on a strap over the ring, p to the left and n to the right; each trim
 # row reaches its ramp row on a bridge at every column, so its plate lines see no strap
@@ -232,8 +233,9 @@ proc capacitor_draw {} {
                 $inner [expr {$y($r) + 0.6}]
         }
 
-        # plate lines on metal4 under the trim row, from the exit end of each strip
+        # plate lines under the trim row, from the exit end of each strip, ending on metal4
         set exits {}
+        set tip [expr {$outer + $exit($s) * 0.5}]
         foreach r [list $lower($s) $upper($s)] {
             set strip 0
             set previous ""
@@ -242,16 +244,25 @@ proc capacitor_draw {} {
                 set net $bottom($c,$r)
                 if {$net eq $previous} continue
                 set previous $net
-                set yl [expr {$y($r) + [lindex $capacitor_lines $strip]}]
+                lassign [lrange $capacitor_lines [expr {2 * $strip}] [expr {2 * $strip + 1}]] offset layer
+                set yl [expr {$y($r) + $offset}]
                 set margin [expr {$size($c,$r) / 2.0 + 0.3}]
                 set xv [expr {$x($c) + $exit($s) * $margin}]
                 draw::via via4 $xv $yl
-                draw::wire metal4 0.2 [expr {$xv - $exit($s) * 0.1}] $yl [expr {$outer + $exit($s) * 0.5}] $yl
+                set xe [expr {$tip - $exit($s) * 0.2}]
+                for {set m 4} {"metal$m" ne $layer} {incr m -1} {
+                    set below [expr {$m - 1}]
+                    foreach xs [list $xv $xe] {
+                        draw::square metal$m $xs $yl 0.4
+                        draw::via via$below $xs $yl
+                    }
+                }
+                draw::wire $layer 0.2 [expr {$xv - $exit($s) * 0.1}] $yl $tip $yl
                 lappend exits $net $yl
                 incr strip
             }
         }
-        dict set sides $s [dict create x [expr {$outer + $exit($s) * 0.5}] exits $exits]
+        dict set sides $s [dict create x $tip exits $exits]
     }
 
     # vss risers from the top ring row
