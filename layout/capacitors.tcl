@@ -257,7 +257,7 @@ proc capacitor_draw {} {
                         draw::via via$below $xs $yl
                     }
                 }
-                draw::wire $layer 0.2 [expr {$xv - $exit($s) * 0.1}] $yl $tip $yl
+                draw::wire $layer 0.2 [expr {$xv - $exit($s) * 0.15}] $yl $tip $yl
                 lappend exits $net $yl
                 incr strip
             }
@@ -269,7 +269,7 @@ proc capacitor_draw {} {
     foreach c [list 1 [expr {$columns / 2}] [expr {$columns - 2}]] {
         set yv [expr {$y($rows) + $border}]
         draw::via via4 $x($c) $yv
-        draw::wire metal4 0.2 $x($c) [expr {$yv - 0.1}] $x($c) $top
+        draw::wire metal4 0.2 $x($c) [expr {$yv - 0.15}] $x($c) $top
         lappend ports vss $x($c)
     }
 

@@ -128,18 +128,20 @@ foreach side {p n} {
         foreach {exit yl} [dict get $sides $side exits] {
             if {$exit ne "p$side[string range $net 1 end]"} continue
             set ye [expr {$yarray + $yl}]
-            draw::wire metal4 0.2 [expr {$start - $out * 0.1}] $ye [expr {$xr + $out * 0.1}] $ye
+            set far [expr {$xr + $out * 0.15}]
+            draw::wire metal4 0.2 [expr {$start - $out * 0.1}] $ye $far $ye
             draw::via via3 $xr $ye
             lappend levels $ye
-            lappend horizontals $ye $start $xr
+            lappend horizontals $ye $start $far
         }
-        draw::wire metal3 0.2 $xr [expr {[tcl::mathfunc::min {*}$levels] - 0.1}] \
-            $xr [expr {[tcl::mathfunc::max {*}$levels] + 0.1}]
+        draw::wire metal3 0.2 $xr [expr {[tcl::mathfunc::min {*}$levels] - 0.15}] \
+            $xr [expr {[tcl::mathfunc::max {*}$levels] + 0.15}]
         draw::via via3 $xr $yp
-        draw::wire metal3 0.2 $end $yp [expr {$end + $out * 0.35}] $yp
-        draw::via via3 [expr {$end + $out * 0.2}] $yp
-        draw::wire metal4 0.2 [expr {$end + $out * 0.1}] $yp [expr {$xr + $out * 0.1}] $yp
-        lappend horizontals $yp $xr $end
+        draw::wire metal3 0.2 $end $yp [expr {$end - $out * 0.4}] $yp
+        draw::via via3 [expr {$end - $out * 0.25}] $yp
+        set near [expr {$xr - $out * 0.15}]
+        draw::wire metal4 0.2 [expr {$end - $out * 0.1}] $yp $near $yp
+        lappend horizontals $yp $near $end
         incr k
     }
     if {$xr * $out > $end * $out - 1.0} {
