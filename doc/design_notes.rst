@@ -118,10 +118,19 @@ Ramp node wiring of about 160 fF
    The extracted ramp nodes carried 150 to 170 fF of wiring against the 10 fF estimate, which, from the slope of the ramp, would have cut the trim step and the trim range by about 11% and taken the range below 40 mV. Part of it couples to nodes that follow the ramp (the other ramp, the switch's drain). The ramp capacitor was cut from 44 to 34 units, and a 22 ns copy of the vtc deck run on the extraction at tt_1p20V_27C gave a slope of 102 mV/ns, against 101 mV/ns for the 44-unit schematic.
 
 Ramps differ by 0.9% in slope
-   The ring columns of the array sit beside core p's outer columns, so rampp carries about 8 fF more to vss than rampn (51 against 43 fF) and core n ramps 0.9% faster. This moves the offset by about 2 mV, which the trim takes up, and leaves the linearity alone. It is not mended.
+   The n rows sit at the outside of the array, next to the ring, so rampn carries about 10 fF more to vss than rampp (68 against 58 fF in the extraction at commit 27e3c10), and core n ramps about 0.9% slower. This moves the offset by about 2 mV, which the trim takes up, and leaves the linearity alone. It is not mended.
 
-Trim range short on the extracted core, open
-   With the core simulated from its extraction, the trim bench (``signoff sim signoff/intvtc.toml trim``) gave -39.35 and +37.28 mV at tt_1p20V_27C and -39.05 and +37.38 mV at ff_1p32V_m40C, against the specification's 40 mV, with a largest step of 2.94 and 2.76 mV. The steps are no longer even. At tt_1p20V_27C the first step is 31.0 ps, most steps lie between 24.4 and 27.9 ps, and the step from code 15 to 16 is 20.8 ps, so the small groups act larger than their unit count, against the group of 16. Two causes are seen in the extraction. The ramps couple to each other by about 38 fF, which takes about 3% off every lift, and the bottom-plate wiring of each group carries 20 to 85 fF and couples to its neighbours and to the ramps. Routing the bottom plates out of the array's far edge, away from the top-plate straps, and a column order with fewer p-n boundaries are the next steps. Both rows stand on the pending list.
+Trim range short on the extracted core
+   With the core simulated from its extraction at commit 715987a, the trim bench gave -39.35 and +37.28 mV at tt_1p20V_27C, against the specification's 40 mV, and uneven steps (31.0 ps for the first step, 20.8 ps from code 15 to 16). The extraction showed the ramps coupled to each other by 38 fF, and each plate net carrying 47 to 181 fF besides its units, most of it to other plates and to vss, which every conversion charges from vref and dumps at reset. The coupling from each plate net to its own ramp ran from 4% of the group of 16 to 9% of the unit. The array was redrawn in rows with a vss shield between the sides (``doc/vtc_core.rst``). The ramps leave the array on opposite sides, the plate lines run under their own trim row to switch rows that face the array, and the ramp capacitor was cut from 34 to 30 units. In the extraction at commit 27e3c10 the ramps couple by less than 0.1 fF, each plate net carries 9 to 41 fF, and the coupling from every group's plates to its ramp lies between 3.0 and 3.3% of the group.
+
+Row array with 32 ramp units, span short of the aim
+   The first row array kept 32 ramp units and had its plate lines on metal4. The trim bench on that working copy (before commit 13607cd) gave -42.91 and +41.64 mV at tt_1p20V_27C, a largest step of 2.87 mV, a step spread of 4.04% and 10.17 ps/mV, which leaves 0.14 mV on the 41.5 mV margin row at the high end. The ramp capacitor was cut to 30 units, with a dummy pair in the spare places of the ramp rows.
+
+Steps compressed toward the top code on the extraction, open
+   At commit 27e3c10 the trim bench (``signoff sim signoff/intvtc.toml trim --corner C --samples 0``) gave a step spread of 3.98% at tt_1p20V_27C, 3.25% at ff_1p32V_m40C, 5.10% at ss_1p08V_110C and 3.46% at ss_1p08V_m40C, against the 2% of ``trim_steps_even``. Copies of the trim bench's deck from that working copy at tt_1p20V_27C were run with the extraction's wiring capacitors removed by class. With none of them the spread was 1.36%, with only those on the ramps 0.78%, with the ramps' and the ramp current path's (sources, drains, vbp, vbc) 0.83%, with the ramps' and the comparators' 1.79%, with all but the plates' capacitors to other nets 2.31%, and with all 4.04%. About 1.7% therefore comes from the charge that the plate wiring draws from vref, and about 1% from the comparator's own wiring. The first has a floor, since each line must run from the far half of its row to the exit, so moving the plate lines from metal4 to metal3 only cut core n's plate capacitance to nets that do not follow the plates from 80 to 74 fF. The schematic alone gives 3.35% at ss_1p08V_110C with 30 units (``signoff sim signoff/intvtc.toml trim --corner ss_1p08V_110C --schematic`` at commit 13607cd), so the row cannot be met by the layout alone there.
+
+Trim not monotonic at the slow corners on the extraction, open
+   At ss_1p08V_110C the extracted core at commit 27e3c10 gave steps of 50, -46, 101 and -48 ps between codes 15 and 19, where the two comparators fire within about 50 ps of each other, and a largest step of 8.31 mV (8.12 mV at ss_1p08V_m40C). The jump also moves the middle code and inflates the gain fitted at code 16 (12.17 and 13.02 ps/mV), so the trim span in mV comes out short there (-35.87 and +28.55 mV at ss_1p08V_110C). The drawing at commit 715987a does the same (6.91 mV, not monotonic), so it is not caused by the new array. A copy of that corner's deck at commit 13607cd with the comparators' wiring capacitors removed from the extraction was monotonic with steps of 29.7 to 31.9 ps, and one without the wiring of the shared bias and reset lines (vbc, vbt, vbp, rst, rstb) still jumped. The comparator's own wiring thus lets one firing disturb the other. This waits for the comparator's redesign and redraw.
 
 Whole channel
 -------------

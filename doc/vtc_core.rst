@@ -6,17 +6,17 @@ vtc_core is drawn by ``layout/vtc_core.tcl``, which Magic runs in batch (``make 
 Floorplan
 ---------
 
-The capacitor array sits on the centre line. Core p's comparator, ramp core and plate switches are placed leftwards from it, and core n's are their mirror image on the right. A channel of metal5 tracks runs above all of them, and the two ramp source devices sit above the channel.
+The capacitor array sits on the centre line. Core p's plate switches, ramp core and comparator are placed leftwards from it in that order, and core n's are their mirror image on the right. Between the array and each side's plate switches, a plate channel carries that side's plate lines. Each ramp leaves the array on a TopMetal1 bus at the array's edge and runs on a TopMetal1 line just above its own side's parts. Above that, a channel of metal5 tracks runs over all parts, and the two ramp source devices sit above the channel.
 
-==================  ==============================  ================================================
+==================  ==============================  ====================================================
 cell                script                          contents
-==================  ==============================  ================================================
+==================  ==============================  ====================================================
 comparator          ``layout/comparator.tcl``       one comparator, two rows
 ramp_core           ``layout/ramp_core.tcl``        one ramp core without its source device, two rows
 trim_array          ``layout/trim_array.tcl``       the plate switches of one array, a row a group
 ramp_source         ``layout/ramp_source.tcl``      both source devices, interdigitated
 capacitor_array     ``layout/capacitors.tcl``       the units of both ramp capacitors and both arrays
-==================  ==============================  ================================================
+==================  ==============================  ====================================================
 
 Each script keeps its sizes and its row order at the top, so a part can be redrawn alone once its schematic changes. The sizes must then be changed in both places, since lvs compares them.
 
@@ -25,25 +25,61 @@ Rows and channels
 
 ``layout/draw.tcl`` draws the transistor parts. Each device gets its own guard ring (a ptap ring tied to vss, or an ntap ring in its own nwell tied to the device's bulk), so the comparator's input pair keeps its body on the tail. Devices stand in rows. Below each row a channel of metal3 tracks collects the sources, drains and rings on metal2 stubs, and above it a second channel collects the gates. A net found in more than one channel, or leaving the part, rises on metal4 near the middle of its connections, and the part's outside nets end at its top edge, where the channel of the core picks them up.
 
+The plates of the switch rows are the exception. Each plate leaves on its own row's metal3 track at the side of the part that faces the array, so that no plate runs past the other rows. The switch rows stand from the bottom in the order 0, 1, 2, 3, 4 and the half unit, which puts the large groups next to the array's trim rows, and the array is placed at the height that makes the plate channel shortest.
+
 Capacitor array
 ---------------
 
-Every capacitor is a 2.83 um square cap_cmim unit (about 12.5 fF), except the half unit of each array (2 um square). The array holds 12 columns by 11 rows in the order p n n p p n n p p n n p, inside a ring of dummy units whose plates are tied together (to vss, or to the ramp where a column's strap passes). Each side's 66 units (34 of the ramp capacitor, 16, 8, 4, 2 and 1 of the trim groups and the half unit) are placed in pairs that are point-symmetric about the array's centre, so every group of two or more units shares the array's centroid, and the unit and the half unit of each side sit at the centre. The top plates of a column join on a TopMetal1 strap, which lands on its ramp's track in the channel. The bottom plates reach metal4 lines under their column and rise to the channel.
+Every capacitor is a 2.83 um square cap_cmim unit (about 12.5 fF), except the half unit of each array (2 um square). The array holds 16 columns by 8 rows inside a ring of dummy units. From the bottom the rows belong to n, n, p, p, p, p, n and n, and each side has two ramp rows and two trim rows:
+
+====  ====  ==========  =============================================
+row   side  use         neighbours
+====  ====  ==========  =============================================
+0     n     ramp        ring below, row 1 at 5.6 um
+1     n     trim        shield above
+2     p     trim        shield below, row 3 at 5.6 um
+3     p     ramp        row 4 at 4.4 um
+4     p     ramp        row 5 at 5.6 um
+5     p     trim        shield above
+6     n     trim        shield below, row 7 at 5.6 um
+7     n     ramp        ring above
+====  ====  ==========  =============================================
+
+A TopMetal1 vss shield runs between the two sides, 7.4 um from row to row, so the two ramps do not couple (under 0.1 fF in the extraction). Both sides share the array's centroid. The lower trim row of each side holds, from that side's exit inwards, the unit, the group of 2, the group of 4, the group of 8 and the group of 16, one unit of each group of two or more in each row. The upper trim row is its point mirror about the array's centre, with the half unit in the unit's place, so every group of two or more units shares the centroid too. The units of one group in a row share one merged metal5 bottom plate. The trim rows sit 5.6 um from the ramp rows so that their plates face the ramp units' vss plates across 1.6 um.
+
+Each side's ramp rows carry a TopMetal1 strap that leaves over the ring, p to the left and n to the right, to a bus beside the array. The ring unit under a strap is shorted to the ramp. Each trim unit reaches the ramp row next to it on a TopMetal1 bridge, so no strap passes over a trim row. The ramp capacitor has 30 units on each side, and the two spare places of the ramp rows are dummies: a vss dummy at the far end of the lower ramp row, and its mirror at the exit end of the upper one, shorted to the ramp under the strap.
+
+Every group's plate lines start at the exit end of each of its strips and run on metal3 under the units of their own row to the edge, where they pass under a vss metal5 patch below the ramp bus and enter the plate channel. There a metal3 riser for each net joins the lines from both trim rows and the switch row's track. In the extraction each plate net carries 9 to 41 fF besides its units, and the coupling from a group's plates to its own ramp lies between 3.0 and 3.3% of the group's capacitance for every group (4.2% for the half unit).
 
 The two ramp source devices (116 fingers of 5 um by 0.3 um each) are drawn as two rows of 116 fingers. Their drains run p p n n along the first row and n n p p along the second, so both devices share one centroid.
 
 Results
 -------
 
-Figures from ``signoff run signoff/vtc_core.toml -j 2`` at commit e45c633, which gave SIGNOFF PASS (drc, lvs, pex, the linearity row and the layout fault):
+Figures from ``signoff run signoff/vtc_core.toml -j 2`` at commit 27e3c10, which gave SIGNOFF PASS (drc, lvs, pex, the linearity row and the layout fault):
 
 ====================  =============  =============  =============  =============
 figure                tt_1p20V_27C   ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ====================  =============  =============  =============  =============
-vtc.linearity_pct     0.2167         0.7791         0.6492         0.1845
-vtc.gain_ps_per_mv    10.44          11.14          12.31          9.78
+vtc.linearity_pct     0.3021         1.0942         0.9674         0.2665
+vtc.gain_ps_per_mv    9.755          10.44          11.48          9.113
 ====================  =============  =============  =============  =============
 
-The same run gave ``vtc_core.area_um2`` = 68845 and ``vtc_core.wiring_fF`` = 2946 (in ``report.json``). The area is over twice the plan's 0.03 mm², because every device carries its own ring and the plate switches stand in long rows.
+The same run gave ``vtc_core.area_um2`` = 66449 and ``vtc_core.wiring_fF`` = 2357 (in ``report.json``). The area is over twice the plan's 0.03 mm², because every device carries its own ring and the plate switches stand in long rows.
+
+The trim bench on the extracted core (``signoff sim signoff/intvtc.toml trim --corner C --samples 0 -j 1`` at commit 27e3c10) gave:
+
+======================  =============  =============  =============  =============
+figure                  tt_1p20V_27C   ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
+======================  =============  =============  =============  =============
+trim.low_mv             -44.16         -35.87         -38.77         -44.15
+trim.high_mv            42.81          28.55          31.99          43.27
+trim.step_mv            2.954          8.309          8.117          2.944
+trim.step_spread_pct    3.978          5.099          3.461          3.250
+trim.monotonic          1              0              0              1
+fit_gain_ps_per_mv      9.910          12.17          13.02          9.195
+======================  =============  =============  =============  =============
+
+At the slow corners the steps between codes 15 and 19 jump by about 50 ps, where the two comparators fire within about 50 ps of each other, and the spread is near twice its 2% row at every corner. Both are described in ``doc/design_notes.rst`` (drawn core) and stay open.
 
 The layout fault (``tests/faults/trim_unit_on_wrong_plate.patch``) joins one unit of core n's 16-unit group to the 8-unit plate, and lvs refuses it.
