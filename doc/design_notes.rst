@@ -127,7 +127,7 @@ Row array with 32 ramp units, span short of the aim
    The first row array kept 32 ramp units and had its plate lines on metal4. The trim bench on that working copy (before commit 13607cd) gave -42.91 and +41.64 mV at tt_1p20V_27C, a largest step of 2.87 mV, a step spread of 4.04% and 10.17 ps/mV, which leaves 0.14 mV on the 41.5 mV margin row at the high end. The ramp capacitor was cut to 30 units, with a dummy pair in the spare places of the ramp rows.
 
 Steps compressed toward the top code on the extraction, open
-   At commit 27e3c10 the trim bench (``signoff sim signoff/intvtc.toml trim --corner C --samples 0``) gave a step spread of 3.98% at tt_1p20V_27C, 3.25% at ff_1p32V_m40C, 5.10% at ss_1p08V_110C and 3.46% at ss_1p08V_m40C, against the 2% of ``trim_steps_even``. Copies of the trim bench's deck from the 32-unit working copy above at tt_1p20V_27C were run with the extraction's wiring capacitors removed by class. With none of them the spread was 1.36%, with only those on the ramps 0.78%, with the ramps' and the ramp current path's (sources, drains, vbp, vbc) 0.83%, with the ramps' and the comparators' 1.79%, with all but the plates' capacitors to other nets 2.31%, and with all 4.04%. About 1.7% therefore comes from the charge that the plate wiring draws from vref, and about 1% from the comparator's own wiring. The first has a floor, since each line must run from the far half of its row to the exit, so moving the plate lines from metal4 to metal3 only cut core n's plate capacitance to nets that do not follow the plates from 80 to 74 fF. The schematic alone gives 1.61% at tt_1p20V_27C with 32 units and 3.35% at ss_1p08V_110C with 30 units (``signoff sim signoff/intvtc.toml trim --corner ss_1p08V_110C --schematic`` at commit 13607cd), so the row cannot be met by the layout alone there.
+   At commit 27e3c10 the trim bench (``signoff sim signoff/intvtc.toml trim --corner C --samples 0``) gave a step spread of 3.98% at tt_1p20V_27C, 3.25% at ff_1p32V_m40C, 5.10% at ss_1p08V_110C and 3.46% at ss_1p08V_m40C, against the 2% of ``trim_steps_even``. Copies of the trim bench's deck from the 32-unit working copy above at tt_1p20V_27C were run with the extraction's wiring capacitors removed by class. With none of them the spread was 1.36%, with only those on the ramps 0.78%, with the ramps' and the ramp current path's (sources, drains, vbp, vbc) 0.83%, with the ramps' and the comparators' 1.79%, with all but the plates' capacitors to other nets 2.31%, and with all 4.04%. About 1.7% therefore comes from the charge that the plate wiring draws from vref, and about 1% from the comparator's own wiring. The first has a floor, since each line must run from the far half of its row to the exit, so moving the plate lines from metal4 to metal3 only cut core n's plate capacitance to nets that do not follow the plates from 80 to 74 fF. The schematic alone (``signoff sim signoff/intvtc.toml trim --corner C --samples 0 --schematic``) gives 1.61% at tt_1p20V_27C with 32 units on that working copy and 3.35% at ss_1p08V_110C with 30 units at commit 13607cd, so the row cannot be met by the layout alone at the hot slow corner.
 
 Trim not monotonic at the slow corners on the extraction, open
    At ss_1p08V_110C the extracted core at commit 27e3c10 gave steps of 50, -46, 101 and -48 ps between codes 15 and 19, where the two comparators fire within about 50 ps of each other, and a largest step of 8.31 mV (8.12 mV at ss_1p08V_m40C). The jump also moves the middle code and inflates the gain fitted at code 16 (12.17 and 13.02 ps/mV), so the trim span in mV comes out short there (-35.87 and +28.55 mV at ss_1p08V_110C). The drawing at commit 715987a does the same (6.91 mV, not monotonic), so it is not caused by the new array. A copy of that corner's deck at commit 13607cd with the comparators' wiring capacitors removed from the extraction was monotonic with steps of 29.7 to 31.9 ps, and one without the wiring of the shared bias and reset lines (vbc, vbt, vbp, rst, rstb) still jumped. The comparator's own wiring thus lets one firing disturb the other. This waits for the comparator's redesign and redraw.
