@@ -45,15 +45,18 @@ proc draw::pin {text layer x y} {
 # device cells from the kit's generator, one cell for each size; the generator's own guard
 # ring sits too close to a gate with no contact at its end (pSD.i, pSD.j), so the ring is
 # drawn apart with the kit's guard_ring procedure
-proc draw::devdef {kind w l nf} {
+proc draw::devdef {kind w l nf {split 0}} {
     variable devices
     set key "$kind $w $l $nf"
+    if {$split} {
+        append key " split"
+    }
     if {[dict exists $devices $key]} {
         return [dict get $devices $key]
     }
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_${kind}mos scratch w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 viagate 0 conn_gates [expr {$nf > 1}]
+        topc 1 botc 0 viagate 0 conn_gates [expr {$nf > 1 && !$split}]
     set def [instance list celldef scratch]
     select cell scratch
     delete
@@ -93,8 +96,8 @@ proc draw::footprint {geometry} {
 
 # places a device and its ring centred at x y; returns the points where its stripes, gates
 # and ring are reached on metal2
-proc draw::device {name kind w l nf x y} {
-    set geometry [devdef $kind $w $l $nf]
+proc draw::device {name kind w l nf x y {split 0}} {
+    set geometry [devdef $kind $w $l $nf $split]
     dict with geometry {}
     set x0 [expr {$x - ($x1 + $x2) / 2.0}]
     set y0 [expr {$y - ($y1 + $y2) / 2.0}]
@@ -141,6 +144,79 @@ proc draw::device {name kind w l nf x y} {
     return [dict create stripes $stripes gates $gates bulk [list $xb [expr {$yb + 0.15}]]]
 }
 
+# two rppd resistors side by side from the kit's generator, inside its own ptap ring, and laid
+# on their side; FIXED_BBOX is the ring's contact line
+proc draw::resdef {w l} {
+    variable devices
+    set key "r $w $l"
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd scratch w $w l $l nx 2 guard 1 bar 0 doports 0
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    set cell [cellname list self]
+    load $def
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    load $cell
+    set value [dict create def $def rx [expr {$x2 / 200.0}] ry [expr {$y2 / 200.0}] \
+        offset [expr {($w + 0.48) / 2.0}]]
+    dict set devices $key $value
+    return $value
+}
+
+# places the pair centred at x y; returns the ends of the lower resistor as stripes and those
+# of the upper one as gates, left to right, and the ring
+proc draw::resistors {name w l x y} {
+    set geometry [resdef $w $l]
+    dict with geometry {}
+    place $def $name $x $y 90
+
+    # magic writes no EXTBlock over rppd (Rppd.d), so it goes in as a mask hint, 0.18 um
+    # around the poly, which lies 0.56 um inside the ring's contact line
+    set hx [expr {$ry - 0.38}]
+    set hy [expr {$rx - 0.38}]
+    set hint [list [i [expr {$x - $hx}]] [i [expr {$y - $hy}]] [i [expr {$x + $hx}]] \
+        [i [expr {$y + $hy}]]]
+    if {![catch {property MASKHINTS_EXTBLOCK} previous] && $previous ne ""} {
+        set hint [concat $previous $hint]
+    }
+    property MASKHINTS_EXTBLOCK $hint
+
+    # end contacts 0.75 um inside the contact line
+    set xe [expr {$ry - 0.75}]
+    set stripes [list [list [expr {$x - $xe}] [expr {$y - $offset}]] \
+        [list [expr {$x + $xe}] [expr {$y - $offset}]]]
+    set gates [list [list [expr {$x - $xe}] [expr {$y + $offset}]] \
+        [list [expr {$x + $xe}] [expr {$y + $offset}]]]
+
+    set xb [expr {$x - $ry}]
+    set yb [expr {$y - $rx}]
+    rect metal1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    via via1 $xb $yb
+    return [dict create stripes $stripes gates $gates bulk [list $xb [expr {$yb + 0.15}]]]
+}
+
+# half width and half height of any part of a row, and the part placed centred at x y
+proc draw::outline {device} {
+    dict with device {}
+    if {$kind eq "r"} {
+        set geometry [resdef $w $l]
+        return [list [expr {[dict get $geometry ry] + 0.15}] [expr {[dict get $geometry rx] + 0.15}]]
+    }
+    return [footprint [devdef $kind $w $l $nf [expr {[llength $gate] > 1}]]]
+}
+
+proc draw::part {device x y} {
+    dict with device {}
+    if {$kind eq "r"} {
+        return [resistors $name $w $l $x $y]
+    }
+    return [device $name $kind $w $l $nf $x $y [expr {[llength $gate] > 1}]]
+}
+
 # rows of devices, each between a channel of metal3 tracks below (sources, drains and rings)
 # and one above (gates); nets that span channels or leave the part rise on metal4
 namespace eval rows {
@@ -161,6 +237,11 @@ proc rows::mos {name kind d g s b w l nf} {
 proc rows::fingers {name kind g b w l nf stripes} {
     return [dict create name $name kind $kind w [expr {double($w) / $nf}] l $l nf $nf \
         gate $g bulk $b stripes $stripes]
+}
+
+# two resistors side by side, lower and upper each the nets of its ends, left to right
+proc rows::resistors {name w l lower upper bulk} {
+    return [dict create name $name kind r w $w l $l nf 1 gate $upper bulk $bulk stripes $lower]
 }
 
 proc rows::begin {} {
@@ -197,14 +278,14 @@ proc rows::finish {externals} {
         set bottom {}
         set top {}
         foreach device $devices {
-            set geometry [draw::devdef [dict get $device kind] [dict get $device w] \
-                [dict get $device l] [dict get $device nf]]
-            lassign [draw::footprint $geometry] hw hh
+            lassign [draw::outline $device] hw hh
             set height [expr {max($height, 2 * $hh)}]
             foreach net [concat [dict get $device stripes] [list [dict get $device bulk]]] {
                 if {$net ni $bottom} {lappend bottom $net}
             }
-            if {[dict get $device gate] ni $top} {lappend top [dict get $device gate]}
+            foreach net [dict get $device gate] {
+                if {$net ni $top} {lappend top $net}
+            }
         }
 
         # source and drain channel
@@ -222,17 +303,13 @@ proc rows::finish {externals} {
         set above [expr {$channel + 1}]
         set gates {}
         foreach device $devices {
-            set geometry [draw::devdef [dict get $device kind] [dict get $device w] \
-                [dict get $device l] [dict get $device nf]]
-            lassign [draw::footprint $geometry] hw hh
+            lassign [draw::outline $device] hw hh
             set this [list [dict get $device kind] [dict get $device bulk]]
             if {$previous ne ""} {
                 set x [expr {$x + ($this eq $previous ? 1.0 : $gap)}]
             }
             set previous $this
-            set terminals [draw::device [dict get $device name] [dict get $device kind] \
-                [dict get $device w] [dict get $device l] [dict get $device nf] \
-                [expr {$x + $hw}] [expr {$base + $hh}]]
+            set terminals [draw::part $device [expr {$x + $hw}] [expr {$base + $hh}]]
 
             foreach net [dict get $device stripes] point [dict get $terminals stripes] {
                 lassign $point xs ys
@@ -249,8 +326,13 @@ proc rows::finish {externals} {
             draw::via via2 $xb $yt
             track_add $below $net $xb
 
+            # one gate net, or one for each gate
+            set nets [dict get $device gate]
+            set k 0
             foreach point [dict get $terminals gates] {
-                lappend gates [list [dict get $device gate] {*}$point]
+                set net [lindex $nets [expr {[llength $nets] > 1 ? $k : 0}]]
+                lappend gates [list $net {*}$point]
+                incr k
             }
             set x [expr {$x + 2 * $hw}]
         }
