@@ -33,21 +33,30 @@ set comparator_resistors {
 # (one letter a finger pair, a for the first device), or the two resistors side by side
 set comparator_pairs {
     m23 {m2 m3 abbaabbaabba}
-    m56 {m5 m6 ab}
+    m56 {m6 m5 ab}
     r12 {r2 r1}
 }
 
-# rows from the bottom
+# multi-finger devices whose sources join on their ring, away from the drains
+set comparator_tied {m1 m23 m4 m56}
+
+# rows from the bottom. A channel's tracks stand in the order their nets first appear, the
+# first farthest from the row, so trip comes last in the second row's lower channel and in the
+# first row's upper one, next to each other
 set comparator_rows {
-    {m7 m9 m11 m12 m10 m8 m16 m21 m18}
-    {m4 m56 m13 m14 m15 m19 m20 m17}
-    {r12}
-    {m1 m23}
+    {m7 m9 m8 m10 m18 m17 m15 m20 m21}
+    {m56 m11 m13 m12 m14 m16 m19}
+    {r12 m4}
+    {m23 m1}
 }
 set comparator_gap 2.0
 
+# wider track pitch than the other parts, for less coupling on the internal nets
+set comparator_pitch 0.7
+
 proc comparator_draw {} {
-    global comparator_devices comparator_resistors comparator_pairs comparator_rows comparator_gap
+    global comparator_devices comparator_resistors comparator_pairs comparator_tied
+    global comparator_rows comparator_gap comparator_pitch
     load comparator
     foreach {name d g s b kind w l nf} $comparator_devices {
         set spec($name) [rows::mos $name $kind $d $g $s $b $w $l $nf]
@@ -84,6 +93,11 @@ proc comparator_draw {} {
         set spec($name) [rows::fingers $name $kind $gates $b [expr {2 * $w}] $l $fingers $stripes]
     }
 
+    # sources on the ring where they are the bulk too
+    foreach name $comparator_tied {
+        dict set spec($name) tied 1
+    }
+
     rows::begin
     foreach row $comparator_rows {
         set devices {}
@@ -92,5 +106,9 @@ proc comparator_draw {} {
         }
         rows::row $comparator_gap $devices
     }
-    return [rows::finish {vdd vss vbt ramp vin rst fire}]
+    set pitch $::draw::pitch
+    set ::draw::pitch $comparator_pitch
+    set part [rows::finish {vdd vss vbt ramp vin rst fire}]
+    set ::draw::pitch $pitch
+    return $part
 }

@@ -45,18 +45,23 @@ proc draw::pin {text layer x y} {
 # device cells from the kit's generator, one cell for each size; the generator's own guard
 # ring sits too close to a gate with no contact at its end (pSD.i, pSD.j), so the ring is
 # drawn apart with the kit's guard_ring procedure
-proc draw::devdef {kind w l nf {split 0}} {
+proc draw::devdef {kind w l nf {split 0} {tie ""}} {
     variable devices
     set key "$kind $w $l $nf"
     if {$split} {
         append key " split"
+    }
+    set vias {}
+    if {$tie ne ""} {
+        append key " tie $tie"
+        set vias [list [expr {$tie ? "viasrc" : "viadrn"}] 0]
     }
     if {[dict exists $devices $key]} {
         return [dict get $devices $key]
     }
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_${kind}mos scratch w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 viagate 0 conn_gates [expr {$nf > 1 && !$split}]
+        topc 1 botc 0 viagate 0 conn_gates [expr {$nf > 1 && !$split}] {*}$vias
     set def [instance list celldef scratch]
     select cell scratch
     delete
@@ -96,8 +101,8 @@ proc draw::footprint {geometry} {
 
 # places a device and its ring centred at x y; returns the points where its stripes, gates
 # and ring are reached on metal2
-proc draw::device {name kind w l nf x y {split 0}} {
-    set geometry [devdef $kind $w $l $nf $split]
+proc draw::device {name kind w l nf x y {split 0} {tie ""}} {
+    set geometry [devdef $kind $w $l $nf $split $tie]
     dict with geometry {}
     set x0 [expr {$x - ($x1 + $x2) / 2.0}]
     set y0 [expr {$y - ($y1 + $y2) / 2.0}]
@@ -140,6 +145,15 @@ proc draw::device {name kind w l nf x y {split 0}} {
     set yb [expr {$y - $gh / 2.0 - 0.07}]
     rect metal1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
     via via1 $xb $yb
+
+    # stripes of the tied parity run down to the ring on metal1 and need no stub
+    if {$tie ne ""} {
+        for {set k $tie} {$k <= $nf} {incr k 2} {
+            lassign [lindex $stripes $k] xs ys
+            rect metal1 [expr {$xs - 0.15}] $yb [expr {$xs + 0.15}] [expr {$ys - 0.1}]
+            lset stripes $k {}
+        }
+    }
 
     return [dict create stripes $stripes gates $gates bulk [list $xb [expr {$yb + 0.15}]]]
 }
@@ -206,7 +220,7 @@ proc draw::outline {device} {
         set geometry [resdef $w $l]
         return [list [expr {[dict get $geometry ry] + 0.15}] [expr {[dict get $geometry rx] + 0.15}]]
     }
-    return [footprint [devdef $kind $w $l $nf [expr {[llength $gate] > 1}]]]
+    return [footprint [devdef $kind $w $l $nf [expr {[llength $gate] > 1}] [tie $device]]]
 }
 
 proc draw::part {device x y} {
@@ -214,7 +228,28 @@ proc draw::part {device x y} {
     if {$kind eq "r"} {
         return [resistors $name $w $l $x $y]
     }
-    return [device $name $kind $w $l $nf $x $y [expr {[llength $gate] > 1}]]
+    return [device $name $kind $w $l $nf $x $y [expr {[llength $gate] > 1}] [tie $device]]
+}
+
+# a device marked tied has its sources on the ring: the parity of the stripes that are all
+# on the bulk, or none
+proc draw::tie {device} {
+    if {![dict exists $device tied] || ![dict get $device tied]} {
+        return ""
+    }
+    set stripes [dict get $device stripes]
+    foreach parity {0 1} {
+        set all 1
+        for {set k $parity} {$k < [llength $stripes]} {incr k 2} {
+            if {[lindex $stripes $k] ne [dict get $device bulk]} {
+                set all 0
+            }
+        }
+        if {$all} {
+            return $parity
+        }
+    }
+    error "[dict get $device name] has no stripes of one parity on its bulk"
 }
 
 # rows of devices, each between a channel of metal3 tracks below (sources, drains and rings)
@@ -312,6 +347,7 @@ proc rows::finish {externals} {
             set terminals [draw::part $device [expr {$x + $hw}] [expr {$base + $hh}]]
 
             foreach net [dict get $device stripes] point [dict get $terminals stripes] {
+                if {$point eq ""} continue
                 lassign $point xs ys
                 set yt [dict get $tracks $below $net]
                 draw::wire metal2 0.2 $xs $ys $xs [expr {$yt - 0.15}]
