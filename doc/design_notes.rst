@@ -206,6 +206,9 @@ Ramps differ by 0.9% in slope
 Trim range short on the extracted core, open
    With the core simulated from its extraction, the trim bench (``signoff sim signoff/intvtc.toml trim``) gave -39.35 and +37.28 mV at tt_1p20V_27C and -39.05 and +37.38 mV at ff_1p32V_m40C, against the specification's 40 mV, with a largest step of 2.94 and 2.76 mV. The steps are no longer even. At tt_1p20V_27C the first step is 31.0 ps, most steps lie between 24.4 and 27.9 ps, and the step from code 15 to 16 is 20.8 ps, so the small groups act larger than their unit count, against the group of 16. Two causes are seen in the extraction. The ramps couple to each other by about 38 fF, which takes about 3% off every lift, and the bottom-plate wiring of each group carries 20 to 85 fF and couples to its neighbours and to the ramps. Routing the bottom plates out of the array's far edge, away from the top-plate straps, and a column order with fewer p-n boundaries are the next steps. Both rows stand on the pending list.
 
+Redrawn comparator at 1.18 ns on the extraction
+   The first drawing of the redesigned comparator (commit b4d7ad6) matched the schematic, but the comparator bench on its extraction (``signoff sim signoff/intvtc.toml comparator -j 2``) gave ``comparator.delay_ns`` of 1.179 ns at tt_1p20V_27C, 1.338 ns at ss_1p08V_110C, 1.363 ns at ss_1p08V_m40C and 1.012 ns at ff_1p32V_m40C, against 0.712 to 0.817 ns on the schematic, and a threshold of 118 mV at typical. Copies of that bench's typical deck, each with the extracted capacitors of some nets of both comparators removed, gave 0.635 ns with none of the comparator's wiring, 0.808 ns without up, down, mirror, trip, supply and release, 0.919 ns without trip alone (18.9 fF), 1.001 ns without a and b (about 20.8 fF each), 1.059 ns without up and down, 1.124 ns without mirror and 1.093 ns without tail and tail2, so trip costs about 14 ps for each fF. Two causes were found. Trip reached four channels, and its track lay deep in a channel of nine tracks, so its stubs were 8 to 11 um long. In the input pair, the generator's metal2 on the source stripes and the source stubs beside every drain stub gave a 10.8 fF to tail. The sources of the pair, m5/m6 and both tail devices are now joined on metal1 to their own ring, trip stays within two adjacent channels as the top track of each, and the tracks are 0.7 um apart. Trip fell to 9.5 fF, a and b to 12.4 and 11.5 fF, and the delay to 0.972 ns at typical (commit e614d4c, figures under Comparator on the extracted core).
+
 Whole channel
 -------------
 

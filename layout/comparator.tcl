@@ -40,9 +40,9 @@ set comparator_pairs {
 # multi-finger devices whose sources join on their ring, away from the drains
 set comparator_tied {m1 m23 m4 m56}
 
-# rows from the bottom. A channel's tracks stand in the order their nets first appear, the
-# first farthest from the row, so trip comes last in the second row's lower channel and in the
-# first row's upper one, next to each other
+# rows from the bottom. A channel's tracks stand from the bottom up in the order their nets
+# first appear, so trip is the top track of the second row's lower channel, next to its drains,
+# and of the first row's upper channel just below it
 set comparator_rows {
     {m7 m9 m8 m10 m18 m17 m15 m20 m21}
     {m56 m11 m13 m12 m14 m16 m19}

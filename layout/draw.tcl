@@ -51,6 +51,7 @@ proc draw::devdef {kind w l nf {split 0} {tie ""}} {
     if {$split} {
         append key " split"
     }
+    # the generator calls the even stripes drains
     set vias {}
     if {$tie ne ""} {
         append key " tie $tie"
@@ -210,6 +211,7 @@ proc draw::resistors {name w l x y} {
     set yb [expr {$y - $rx}]
     rect metal1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
     via via1 $xb $yb
+
     return [dict create stripes $stripes gates $gates bulk [list $xb [expr {$yb + 0.15}]]]
 }
 
@@ -231,8 +233,7 @@ proc draw::part {device x y} {
     return [device $name $kind $w $l $nf $x $y [expr {[llength $gate] > 1}] [tie $device]]
 }
 
-# a device marked tied has its sources on the ring: the parity of the stripes that are all
-# on the bulk, or none
+# parity of the stripes that a tied device joins to its ring (those all on its bulk), or none
 proc draw::tie {device} {
     if {![dict exists $device tied] || ![dict get $device tied]} {
         return ""
