@@ -227,6 +227,9 @@ Steps compressed toward the top code on the extraction, open
 Trim not monotonic at the slow corners on the extraction, open
    At ss_1p08V_110C the extracted core at commit 27e3c10 gave steps of 50, -46, 101 and -48 ps between codes 15 and 19, where the two comparators fire within about 50 ps of each other, and a largest step of 8.31 mV (8.12 mV at ss_1p08V_m40C). The jump also moves the middle code and inflates the gain fitted at code 16 (12.17 and 13.02 ps/mV), so the trim span in mV comes out short there (-35.87 and +28.55 mV at ss_1p08V_110C). The drawing at commit 715987a does the same (6.91 mV, not monotonic), so it is not caused by the new array. A copy of that corner's deck at commit 13607cd with the comparators' wiring capacitors removed from the extraction was monotonic with steps of 29.7 to 31.9 ps, and one without the wiring of the shared bias and reset lines (vbc, vbt, vbp, rst, rstb) still jumped. The comparator's own wiring thus lets one firing disturb the other. This waits for the comparator's redesign and redraw.
 
+Redrawn comparator at 1.18 ns on the extraction
+   The first drawing of the redesigned comparator (commit b4d7ad6) matched the schematic, but the comparator bench on its extraction (``signoff sim signoff/intvtc.toml comparator -j 2``) gave ``comparator.delay_ns`` of 1.179 ns at tt_1p20V_27C, 1.338 ns at ss_1p08V_110C, 1.363 ns at ss_1p08V_m40C and 1.012 ns at ff_1p32V_m40C, against 0.712 to 0.817 ns on the schematic, and a threshold of 118 mV at typical. Copies of that bench's typical deck, each with the extracted capacitors of some nets of both comparators removed, gave 0.635 ns with none of the comparator's wiring, 0.808 ns without up, down, mirror, trip, supply and release, 0.919 ns without trip alone (18.9 fF), 1.001 ns without a and b (about 20.8 fF each), 1.059 ns without up and down, 1.124 ns without mirror and 1.093 ns without tail and tail2, so trip costs about 14 ps for each fF. Two causes were found. Trip reached four channels, and its track lay deep in a channel of nine tracks, so its stubs were 8 to 11 um long. In the input pair, the generator's metal2 on the source stripes and the source stubs beside every drain stub gave a 10.8 fF to tail. The sources of the pair, m5/m6 and both tail devices are now joined on metal1 to their own ring, trip stays within two adjacent channels as the top track of each, and the tracks are 0.7 um apart. Trip fell to 9.5 fF, a and b to 12.4 and 11.5 fF, and the delay to 0.972 ns at typical (commit e614d4c, figures under Comparator on the extracted core).
+
 Whole channel
 -------------
 
