@@ -230,6 +230,9 @@ Trim not monotonic at the slow corners on the extraction, open
 Redrawn comparator at 1.18 ns on the extraction
    The first drawing of the redesigned comparator (commit b4d7ad6) matched the schematic, but the comparator bench on its extraction (``signoff sim signoff/intvtc.toml comparator -j 2``) gave ``comparator.delay_ns`` of 1.179 ns at tt_1p20V_27C, 1.338 ns at ss_1p08V_110C, 1.363 ns at ss_1p08V_m40C and 1.012 ns at ff_1p32V_m40C, against 0.712 to 0.817 ns on the schematic, and a threshold of 118 mV at typical. Copies of that bench's typical deck, each with the extracted capacitors of some nets of both comparators removed, gave 0.635 ns with none of the comparator's wiring, 0.808 ns without up, down, mirror, trip, supply and release, 0.919 ns without trip alone (18.9 fF), 1.001 ns without a and b (about 20.8 fF each), 1.059 ns without up and down, 1.124 ns without mirror and 1.093 ns without tail and tail2, so trip costs about 14 ps for each fF. Two causes were found. Trip reached four channels, and its track lay deep in a channel of nine tracks, so its stubs were 8 to 11 um long. In the input pair, the generator's metal2 on the source stripes and the source stubs beside every drain stub gave a 10.8 fF to tail. The sources of the pair, m5/m6 and both tail devices are now joined on metal1 to their own ring, trip stays within two adjacent channels as the top track of each, and the tracks are 0.7 um apart. Trip fell to 9.5 fF, a and b to 12.4 and 11.5 fF, and the delay to 0.972 ns at typical (commit e614d4c, figures under Comparator on the extracted core).
 
+Extracted channel with the redrawn comparator, open
+   With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures.
+
 Whole channel
 -------------
 
