@@ -155,6 +155,9 @@ Stop path read from the bench's own source
 Replica of 32 stages
    With 32 replica stages the zero-input code was 32 at every corner, half a code above the middle of the line. The replica now has 31 stages, which gives a zero-input code of 31 (``tdc.code_zero``, ``chain.code_zero``) and takes one stage delay off the sampling edge.
 
+Replica of 28 stages
+   The comparator that was kept fires 0.73 ns after its crossing at ss_1p08V_m40C on the schematic, against the 0.5 ns the sampling deadline was planned with, and its extraction fires later still. Each replica stage moves the sampling edge by one stage delay, about 105 ps at the slow corners, so the replica was cut from 31 to 28 stages (commit 376f0bb), which takes about 0.32 ns off the deadline there and moves the zero-input code down by about three. The chain bench on the extracted core at commit c3d4fbe (``signoff sim signoff/intvtc.toml chain --corner ss_1p08V_m40C,tt_1p20V_27C --samples 0``) gives a zero-input code of 27 at tt_1p20V_27C and 26 at ss_1p08V_m40C, with staircase codes from 10 to 44 at typical, so the code no longer sits in the middle of the line, and the staircase keeps 9 codes of room at the low end. The settling row still fails at ss_1p08V_m40C (see Extracted channel with the redrawn comparator, under drawn core). ff_1p32V_m40C and ss_1p08V_110C were not run with 28 stages.
+
 Faster samplers, tried and dropped
    The last output settles 0.18 ns after the last sampler clock at typical and 0.31 ns at ss_1p08V_m40C, most of it in the sampler at the edge of the code, whose input is smallest. With the 4 um header, doubling the regenerative pair moved ``tdc.settle_path_ns`` from 2.754 to 2.765 ns at typical for 26 uW more, and doubling the output latch as well gave 3.394 ns. The sampler was left as it was.
 

@@ -3,7 +3,7 @@
 intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop sensing, built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 110 C). A ±150 mV differential input is turned into a firing-time difference by two matched ramp cores, and the time difference into a 63-level thermometer code by a differential delay line with sense-amplifier samplers. The midpoint is trimmed by a switched cap_cmim divider with a 5-bit code, which a production tester sets through a test mode. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
 
 ```
-            +------------+  inp   +-----------+ rampp +------------+ firep +---------+ replica 31.5 stages +-----------+
+            +------------+  inp   +-----------+ rampp +------------+ firep +---------+ replica 28 stages    +-----------+
  vinp ----->|            |------->| ramp core |------>| comparator |--+--->|         |-------------------->| stop tree |--+
  vinn ----->| input_mux  |  inn   +-----------+       +------------+  |    |         |                     +-----------+  | clocks
  frcp ----->|            |------->| ramp core |------>| comparator |--|-+->|   tdc   | start tree, 63 stages, taps       | 64 samplers
@@ -15,11 +15,11 @@ intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop s
  clk   --> clock_gen: rst, plate
 ```
 
-Each rising clock edge starts a reset pulse of about 1.2 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of about 31.5 stages, clocks the samplers, so the code sits near 31.5 at zero input and rises with the input. The arbiter records which core fired first, and a 64th sampler holds it as `first`.
+Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 28 stages, clocks the samplers, so the code sits near 27 at zero input and rises with the input. The replica is three stages shorter than the middle of the line to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
 
 ## Results
 
-Figures are from transistor-level schematics with estimated wire loads, simulated by `signoff run signoff/intvtc.toml` in the CI run of commit e92657e on 2026-12-21 (verdict SIGNOFF OPEN). No block is drawn yet, so nothing here is from an extracted layout.
+Figures are from transistor-level schematics with estimated wire loads, simulated by `signoff run signoff/intvtc.toml` in the CI run of commit e92657e on 2026-12-21 (verdict SIGNOFF OPEN). These figures are from before the core was drawn; the figures of the extracted core follow the table.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C | status |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,24 @@ Figures are from transistor-level schematics with estimated wire loads, simulate
 | fsm_bench, fsm_reset | 0 | | | | | pending (no logic) |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routed | slack at least 0, no violation | | | | | pending (no logic) |
 
-The same run printed these figures for the design review's findings:
+### Extracted core
+
+vtc_core is now drawn (`make layout`, `layout/`, doc/vtc_core.rst) and simulated from its extraction in every bench that uses it. With the redrawn comparator, at commit c3d4fbe, `signoff sim signoff/intvtc.toml BENCH --samples 0` printed:
+
+| figure | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|
+| comparator.delay_ns | 0.972 | 1.094 | 1.126 | 0.836 |
+| trim.low_mv / trim.high_mv | -44.54 / 40.29 | -41.88 / 8.29 | -30.95 / 14.74 | -46.09 / 45.39 |
+| trim.step_mv | 2.99 | 20.99 | 17.59 | 3.09 |
+| trim.monotonic | 0 | 0 | 0 | 1 |
+| chain codes low to high, zero-input code | 10 to 44, 27 | not run | 14 to 37, 26 | not run |
+| chain.monotonic | 1 | not run | 0 | not run |
+| chain.settle_margin_ns | 2.53 | not run | -0.19 | not run |
+| chain.power_mw | 1.429 | | | |
+
+The slow corners fail on the extraction: the trim is not monotonic and the code settles after the next clock edge at ss_1p08V_m40C. These rows stand on `signoff/pending` with their figures, and the causes found so far are in doc/design_notes.rst. vtc_core's own configuration (`signoff/vtc_core.toml`) passes lvs and drc at 62592 um2.
+
+The run of the first table printed these figures for the design review's findings:
 
 | figure | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|
@@ -60,7 +77,7 @@ The same run printed these figures for the design review's findings:
 
 Without mismatch the untrimmed offset is near zero and the search stops on a tie between codes 15 and 16, so the trimmed offset is half a step. The mismatch run is the open row: over the 10 fixed-seed samples the untrimmed offset ran from -11.8 to +53.8 mV, and sample 3 lies beyond the trim span, so its search ends at code 31 with 12.5 mV left. In that sample the two comparators' delays differ by 586 ps, while the ramp slopes agree within 1%.
 
-The model, the trim-search logic, its flow, the drawn core and its layout are not built yet, so their rows stand on the pending list (`signoff/pending`) with their reasons.
+The model, the trim-search logic and its flow are not built yet, so their rows stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Block benches
 
