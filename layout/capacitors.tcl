@@ -2,12 +2,20 @@
 # n n p p p p n n from the bottom, so both sides share the array's centroid, and the upper
 # trim row of each side is the point mirror of its lower one, so every group of two or more
 # units shares that centroid too.
+# unit side as in cells/trim_array.spice and cells/vtc_core.spice (8.0 um2)
 set capacitor_unit 2.83
+# half unit side, 4.0 um2, half the unit's area
 set capacitor_half 2.0
+# unit-to-unit pitch within a row of one role
 set capacitor_pitch 4.4
+# row gap where the side changes, which holds the vss shield between the sides
 set capacitor_boundary 7.4
+# row gap between a trim row and a ramp row of the same side, which keeps the plates off the
+# ramp rows' vss plates
 set capacitor_apart 5.6
+# 16 columns: the largest trim group's units in one row of a side
 set capacitor_columns 16
+# ramp capacitor units a side, as in cells/vtc_core.spice
 set capacitor_ramp 30
 set capacitor_rows {n ramp n trim p trim p ramp p ramp p trim n trim n ramp}
 
