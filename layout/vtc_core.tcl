@@ -10,7 +10,9 @@ drc off
 units internal
 snap internal
 
+# space between neighbouring parts in the row, which leaves room for their guard rings
 set gap 3.0
+# track pitch of the core's metal5 channel over the parts
 set pitch 1.2
 
 # parts, each in its own cell
