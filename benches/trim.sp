@@ -9,13 +9,13 @@ iref iref 0 dc 10u
 vcm cm_source 0 {vcm}
 rvref cm_source vref 1k
 
-* zero input through the codes, then -30 and +30 mV at code 16
+* zero input through the codes and once more at code 16, then -30 and +30 mV there
 vinp p_source 0 pwl(0 {vcm}
-+ 331.00n {vcm} 331.05n {vcm - 0.015}
-+ 341.00n {vcm - 0.015} 341.05n {vcm + 0.015})
++ 341.00n {vcm} 341.05n {vcm - 0.015}
++ 351.00n {vcm - 0.015} 351.05n {vcm + 0.015})
 vinn n_source 0 pwl(0 {vcm}
-+ 331.00n {vcm} 331.05n {vcm + 0.015}
-+ 341.00n {vcm + 0.015} 341.05n {vcm - 0.015})
++ 341.00n {vcm} 341.05n {vcm + 0.015}
++ 351.00n {vcm + 0.015} 351.05n {vcm - 0.015})
 rinp p_source vinp 1k
 rinn n_source vinn 1k
 rfrcp cm_source frcp 1k
@@ -25,10 +25,12 @@ rfrcn cm_source frcn 1k
 vtmode1 tmode1 0 0
 vtmode0 tmode0 0 0
 
-* code 16 for the warm-up, 0 to 31, then 16 twice
-* each bit moves 0.6 ns after the rising edge, inside the reset pulse
-vtrim4 trim4 0 pwl(0 {vdd}
-+ 11.60n {vdd} 11.65n 0 171.60n 0 171.65n {vdd})
+* code 0 for the warm-up, 0 to 31, then 16 three times
+* each bit moves 0.6 ns after the rising edge, inside the reset pulse. Every code is measured
+* after a conversion at itself or a neighbour, as with a static trim, because a jump of 16
+* codes leaves up to 3 ps in the next conversion at ss_1p08V_110C (vref still settling)
+vtrim4 trim4 0 pwl(0 0
++ 171.60n 0 171.65n {vdd})
 vtrim3 trim3 0 pwl(0 0
 + 91.60n 0 91.65n {vdd} 171.60n {vdd} 171.65n 0 251.60n 0 251.65n {vdd}
 + 331.60n {vdd} 331.65n 0)
@@ -84,20 +86,20 @@ xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
 .save v(vdd) v(firep) v(firen)
 
 .control
-tran 10p 351n
+tran 10p 361n
 let half = v(vdd)[0]/2
 
-* firing times, conversions 1 to 34 after the warm-up
+* firing times, conversions 1 to 35 after the warm-up; 33 only settles at code 16
 let conversion = 1
-while conversion <= 34
+while conversion <= 35
   let start = 1n + 10n*conversion
   let code = conversion - 1
   let vin = 0
-  if conversion = 33
+  if conversion = 34
     let code = 16
     let vin = -30
   end
-  if conversion = 34
+  if conversion = 35
     let code = 16
     let vin = 30
   end
@@ -108,7 +110,9 @@ while conversion <= 34
     echo "$&code $&vin $&dt" > trim.dat
     let dt_code0 = dt
   else
-    echo "$&code $&vin $&dt" >> trim.dat
+    if conversion <> 33
+      echo "$&code $&vin $&dt" >> trim.dat
+    end
   end
   if conversion = 16
     let dt_code15 = dt

@@ -40,5 +40,8 @@ xm19 trip release vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * output inverter, threshold high to catch trip early
 xm20 fire trip vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xm21 fire trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* fire cleared by rst as well: through xm21 alone, fire still stood at 0.6 V when rst fell
+* at ss_1p08V_110C on the extraction, so the ramp switch closed late and by history
+xm22 fire rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends comparator

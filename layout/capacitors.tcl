@@ -16,7 +16,9 @@ set capacitor_apart 5.6
 # 16 columns: the largest trim group's units in one row of a side
 set capacitor_columns 16
 # ramp capacitor units a side, as in cells/vtc_core.spice
-set capacitor_ramp 30
+set capacitor_ramp 32
+# ramp unit side, 9.61 um2, so that the 32 ramp units make about 38.4 trim units
+set capacitor_ramp_unit 3.1
 set capacitor_rows {n ramp n trim p trim p ramp p ramp p trim n trim n ramp}
 
 # lower trim row of each side, from the side's exit inwards; the half unit takes the unit's
@@ -31,7 +33,8 @@ set capacitor_lines {-1.6 metal3 1.6 metal3 -0.8 metal3 0.8 metal3 0 metal3}
 # row reaches its ramp row on a bridge at every column, so its plate lines see no strap
 proc capacitor_draw {} {
     global capacitor_unit capacitor_half capacitor_pitch capacitor_boundary capacitor_apart \
-        capacitor_columns capacitor_ramp capacitor_rows capacitor_trim capacitor_lines
+        capacitor_columns capacitor_ramp capacitor_ramp_unit capacitor_rows capacitor_trim \
+        capacitor_lines
     load capacitor_array
     set pitch $capacitor_pitch
     set columns $capacitor_columns
@@ -99,6 +102,13 @@ proc capacitor_draw {} {
             set dummy($c,$first) 1
             set bottom([expr {$columns - 1 - $c}],$last) ramp$s
         }
+        foreach r $ramps {
+            for {set c 0} {$c < $columns} {incr c} {
+                if {![info exists dummy($c,$r)]} {
+                    set size($c,$r) $capacitor_ramp_unit
+                }
+            }
+        }
         lassign $trims low high
         set k 0
         foreach g $capacitor_trim {
@@ -125,9 +135,18 @@ proc capacitor_draw {} {
     set half [instance list celldef scratch]
     select cell scratch
     delete
+    magic::gencell sg13g2::cap_cmim scratch w $capacitor_ramp_unit l $capacitor_ramp_unit
+    set ramp [instance list celldef scratch]
+    select cell scratch
+    delete
     for {set r -1} {$r <= $rows} {incr r} {
         for {set c -1} {$c <= $columns} {incr c} {
-            set def [expr {$size($c,$r) == $capacitor_half ? $half : $unit}]
+            set def $unit
+            if {$size($c,$r) == $capacitor_half} {
+                set def $half
+            } elseif {$size($c,$r) == $capacitor_ramp_unit} {
+                set def $ramp
+            }
             draw::place $def c${c}_$r $x($c) $y($r)
             set plate($c,$r) [expr {$size($c,$r) / 2.0 + 0.6}]
         }
@@ -139,7 +158,7 @@ proc capacitor_draw {} {
             set net $bottom($c,$r)
             set right [expr {$c + 1}]
             if {$c < $columns && $bottom($right,$r) eq $net} {
-                set h [expr {min($plate($c,$r), $plate($right,$r))}]
+                set h [expr {max($plate($c,$r), $plate($right,$r))}]
                 draw::rect metal5 [expr {$x($c) + $plate($c,$r) - 0.1}] [expr {$y($r) - $h}] \
                     [expr {$x($right) - $plate($right,$r) + 0.1}] [expr {$y($r) + $h}]
             }
@@ -150,6 +169,18 @@ proc capacitor_draw {} {
                 set h [expr {min($plate($c,$r), $plate($c,$above))}]
                 draw::rect metal5 [expr {$x($c) - $h}] [expr {$y($r) + $plate($c,$r) - 0.1}] \
                     [expr {$x($c) + $h}] [expr {$y($above) - $plate($c,$above) + 0.1}]
+
+                # the hole between four plates of one net is closed, since the ramp units
+                # leave gaps narrower than the metal5 space
+                if {$close && $c < $columns && $bottom($right,$r) eq $net \
+                        && $bottom($right,$above) eq $net} {
+                    set low [expr {min($plate($c,$r), $plate($right,$r))}]
+                    set high [expr {min($plate($c,$above), $plate($right,$above))}]
+                    set left [expr {min($plate($c,$r), $plate($c,$above))}]
+                    set next [expr {min($plate($right,$r), $plate($right,$above))}]
+                    draw::rect metal5 [expr {$x($c) + $left - 0.1}] [expr {$y($r) + $low - 0.1}] \
+                        [expr {$x($right) - $next + 0.1}] [expr {$y($above) - $high + 0.1}]
+                }
             }
         }
     }

@@ -21,6 +21,7 @@ set comparator_devices {
     m19 trip    release vdd     vdd   p 1   0.13 1
     m20 fire    trip    vdd     vdd   p 4   0.13 1
     m21 fire    trip    vss     vss   n 0.3 0.13 1
+    m22 fire    rst     vss     vss   n 1   0.13 1
 }
 
 # load resistors, rppd: name, end nets, bulk, w, l
@@ -44,7 +45,7 @@ set comparator_tied {m1 m23 m4 m56}
 # first appear, so trip is the top track of the second row's lower channel, next to its drains,
 # and of the first row's upper channel just below it
 set comparator_rows {
-    {m7 m9 m8 m10 m18 m17 m15 m20 m21}
+    {m7 m9 m8 m10 m18 m17 m15 m20 m21 m22}
     {m56 m11 m13 m12 m14 m16 m19}
     {r12 m4}
     {m23 m1}
