@@ -1,5 +1,6 @@
 comparator delay and threshold on the core's own ramps
 .include cells/vtc_core.spice
+.options klu
 
 .param vcm = 0.25
 
@@ -60,7 +61,7 @@ xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
 .save v(vdd) v(firep) v(firen) v(inp) v(inn) v(xcore.rampp) v(xcore.rampn)
 
 .control
-tran 5p 41n
+tran 10p 41n
 let half = v(vdd)[0]/2
 
 * each comparator's delay from its ramp crossing its input, and its threshold at firing

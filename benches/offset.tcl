@@ -59,6 +59,7 @@ proc convert {name header code mode inputs} {
     set deck "offset search step $name
 .include $header
 .include $::env(SIGNOFF_NETLIST)
+.options klu
 
 vdd vdd 0 $vdd
 iref iref 0 dc 10u

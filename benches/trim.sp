@@ -1,5 +1,6 @@
 trim shift of the offset over the 32 codes
 .include cells/vtc_core.spice
+.options klu
 
 .param vcm = 0.25
 

@@ -1,5 +1,6 @@
 vtc transfer of both ramp cores over +-150 mV
 .include cells/vtc_core.spice
+.options klu
 
 .param vcm = 0.25
 

@@ -1,0 +1,78 @@
+comparator threshold at zero input on the core's own ramps
+.include cells/vtc_core.spice
+.options klu
+
+.param vcm = 0.25
+
+* supply, reference current and vref
+vdd vdd 0 {vdd}
+iref iref 0 dc 10u
+vcm cm_source 0 {vcm}
+rvref cm_source vref 1k
+
+* warm-up at zero input, then -150 and 0 mV as in the comparator bench
+vinp p_source 0 pwl(0 {vcm}
++ 11.10n {vcm} 11.15n {vcm - 0.075}
++ 21.10n {vcm - 0.075} 21.15n {vcm})
+vinn n_source 0 pwl(0 {vcm}
++ 11.10n {vcm} 11.15n {vcm + 0.075}
++ 21.10n {vcm + 0.075} 21.15n {vcm})
+rinp p_source vinp 1k
+rinn n_source vinn 1k
+rfrcp cm_source frcp 1k
+rfrcn cm_source frcn 1k
+
+* normal mode, trim code 16
+vtmode1 tmode1 0 0
+vtmode0 tmode0 0 0
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* clock from a 50 ohm source with 50 ps edges
+vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclk clk_source clk 50
+
+xbias vdd 0 iref vbp vbc vbt vbl bias
+xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
+xclock vdd 0 clk rst rstb plate plateb clock_gen
+xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
+
+* vref decoupling, 4 x 7.5 pF
+xdecouple0 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple1 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple2 vref 0 cap_cmim w=70.7u l=70.7u
+xdecouple3 vref 0 cap_cmim w=70.7u l=70.7u
+
+* fire loads: arbiter and the first buffer of each line path
+xarbiter vdd 0 firep firen pfirst pfirstb arbiter
+xbufferp1 stopin firep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbufferp2 stopin firep 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xbuffern1 startin firen vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbuffern2 startin firen 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* representative gate load of the line's foot devices on vbl
+xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
+
+.save v(vdd) v(firep) v(firen) v(inp) v(inn) v(xcore.rampp) v(xcore.rampn)
+
+.control
+* the run ends about 3 ns after both comparators fire in the zero-input conversion
+tran 10p 28n
+let half = v(vdd)[0]/2
+
+* each comparator's ramp at firing less its input
+meas tran fire_p when v(firep)=$&half rise=1 td=21n
+meas tran fire_n when v(firen)=$&half rise=1 td=21n
+meas tran ramp_p find v(xcore.rampp) at=fire_p
+meas tran ramp_n find v(xcore.rampn) at=fire_n
+meas tran input_p find v(inp) at=fire_p
+meas tran input_n find v(inn) at=fire_n
+let threshold_p = (ramp_p - input_p)*1e3
+let threshold_n = (ramp_n - input_n)*1e3
+echo "threshold_mv = $&threshold_p"
+echo "threshold_n_mv = $&threshold_n"
+.endc
+.end
