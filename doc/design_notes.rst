@@ -301,5 +301,45 @@ Code settled after the next clock edge at ss_1p08V_m40C
 Chain bench CPU time
    The chain bench took 28.9 to 34.2 minutes a corner in a clean-clone CI run on another machine of this kind, and the extracted core will add nodes. Matrix loading, which is device evaluation, takes about 91% of the analysis time, so the cost follows the number of Newton iterations. The codes need the accuracy of gear steps of 10 ps: a 5 ps gear run read the same codes, while gear at 50 ps, trapezoidal steps of 30 or 50 ps, or gear with reltol 1e-3 or a truncation tolerance (trtol) of 20 or 50 each moved one to four codes by one toward the middle, because the line's stage delay comes out long (local runs at tt_1p20V_27C on the cells of commit 3c8ee7a, not kept). The deck now takes trapezoidal steps of at most 20 ps with reltol 1e-3 and trtol 2.1, which allows three times gear's truncation error and is taken back by the trapezoidal rule's smaller error constant, and it solves with KLU in place of SPARSE. In one ``signoff sim`` run at tt_1p20V_27C, with the previous deck (commit 9263e52) and the new one (commit fd6560a) as two benches of a configuration outside ``signoff/``, the previous deck took 1362 s and the new one 598 s of ngspice's analysis time (a ratio of 0.44) in 59,577 and 32,151 Newton iterations, although the new deck runs one conversion more. Both read the same code and ``first`` on all 14 conversions, and their power figures are 1.1530 and 1.1536 mW. The other corners were not run with the previous deck. There the new deck reads the same codes as the same deck at reltol 1e-4 and trtol 7 (commit c3bb599), except code 6 at ff_1p32V_m40C (29 against 28). The new deck's longest run at the four corners took 10.4 minutes (ff_1p32V_m40C), and the bench's ``minutes`` is set to 30 for a slower machine.
 
+Bench CPU time
+   A clean-clone CI run took 3658 s on eight cores. One ``signoff sim signoff/intvtc.toml BENCH --corner tt_1p20V_27C --samples 0`` run of each bench on commit b40a2fa used 491 s of CPU for trim, 383 s for offset, 195 s for vtc, 100 s for comparator and 647 s for chain, and under 11 s for bias, clock_gen, arbiter and input_mux. With every corner, the samples and the fault that reruns trim_monotonic, that adds up to about 375 CPU minutes, of which trim takes 147, offset 101, comparator 57 (30 of its 34 runs are threshold samples), chain 43 and vtc 26 (the vtc bench runs again in signoff/vtc_core.toml). The tdc bench (531 s) and the other block benches have no row, so CI does not run them.
+
+   Three changes were kept. The 30 threshold samples run a bench of their own (``comparator_threshold``), which is the comparator deck stopped 7 ns into its zero-input conversion. The comparator decks take steps of at most 10 ps instead of 5 ps. The trim, vtc, comparator and offset decks solve with KLU. Every printed figure stayed within 0.11% of the previous deck, as the table shows. The "before" column is commit b40a2fa and the "after" column commit b8508bb, both from ``signoff sim`` at tt_1p20V_27C (``--samples 0``, or ``--samples 10`` and ``--samples 30`` for the threshold sigma).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - before
+        - after
+      * - ``comparator.delay_ns``
+        - 0.97196
+        - 0.97184
+      * - ``comparator.threshold_mv``
+        - 102.73
+        - 102.70
+      * - threshold sigma, seeds 1 to 10 (mV)
+        - 3.9088
+        - 3.9085
+      * - ``vtc.linearity_pct``, ``vtc.gain_ps_per_mv``
+        - 0.6586, 9.1775
+        - 0.6586, 9.1775
+      * - ``trim.low_mv``, ``trim.high_mv``
+        - -44.535, 40.289
+        - -44.535, 40.289
+      * - ``trim.step_mv``
+        - 2.9885
+        - 2.9855
+      * - ``trim.step_spread_pct``, ``trim.monotonic``
+        - 1.8732, 0
+        - 1.8732, 0
+      * - ``offset.trim_code``, ``offset.trimmed_mv``, ``offset.untrimmed_mv``
+        - 17, 0.4293, 3.1581
+        - 17, 0.4293, 3.158
+
+   Each threshold sample agreed within 0.036 mV on seeds 1 to 10. Over the row's 30 samples the new bench gives a sigma of 4.224 mV. A comparator run fell from 100 s to 63 s of CPU, and a threshold sample from about 102 s (11 runs in 1121 s) to about 43 s (30 in 1284 s). The machine was shared and its load rose from about 5 to 13 during these runs, so the smaller gain of KLU was measured with ngspice alone on copies of the decks that ``signoff sim`` wrote at tt_1p20V_27C on commit b40a2fa, with and without ``klu`` in the options. There KLU took the vtc deck from 205 s to 195 s and the trim deck from 514 s to 449 s, and the offset bench fell from 383 s to 349 s.
+
+   Larger steps were tried and dropped, since the linearity and the trim step spread move with the step size. On the same copies, a step cap of 20 ps took the vtc deck from 205 s to 143 s, but moved ``vtc.linearity_pct`` to 0.6693, and a cap of 12.5 ps moved it to 0.6628. On the trim deck, caps of 15 and 20 ps moved ``trim.step_spread_pct`` to 1.7955 and 1.8481, and trapezoidal steps at reltol 1e-3 with a 20 ps cap halved the time but moved it to 1.9275. The estimate after the change is about 315 CPU minutes, of which trim takes 129, offset 93, chain 43, comparator 26 and vtc 25.
+
 Trimmed offset of one mismatch sample at 12.5 mV
    The offset bench over the 10 fixed-seed samples at tt_1p20V_27C gave untrimmed offsets from -11.8 to +53.8 mV, against a sigma of 4 mV in the plan. Sample 3 lies beyond the trim span, so its search ends at code 31 and 12.5 mV remains (``offset.trimmed_mv``). A copy of that sample's code-16 deck from the offset bench, with the ramps saved and run at zero input (2026-12-21, 21:00 UTC), showed comparator P firing 259 ps after its ramp crossed its input and comparator N 845 ps after, while the two ramp slopes agreed within 1%. The comparator's delay, set by a slow first stage into a second stage of near-minimum devices, is therefore what mismatch moves. An earlier comparator, with a stronger latch and before its second stage was cut for power, kept all 10 samples between -1.1 and 1.7 mV after trim. The fix is a decision time that mismatch cannot stretch (a regenerative latch that fires a fixed time after the crossing, or larger second-stage devices). This was the first recorded attempt at the row. The second, the poly-loaded comparator described under Comparator, holds all ten samples within 1.2 mV after trim (``signoff sim signoff/intvtc.toml offset --samples 10`` on commit dd0095c), and the row is met.
