@@ -236,6 +236,56 @@ Redrawn comparator at 1.18 ns on the extraction
 Extracted channel with the redrawn comparator, open
    With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures.
 
+Comparator output not cleared within the reset pulse
+   The trim bench on the extracted core at commit b40a2fa (``signoff sim signoff/intvtc.toml trim --corner ss_1p08V_110C --samples 0``) gave steps of 23 ps from code 1 to 15, then codes 16 to 26 alternating by about 240 ps between odd and even, and every code from 27 up 246 ps low. A copy of that deck with the comparator and ramp switch nodes saved showed both comparators' delays equal (1.085 to 1.090 ns), but ``fire`` still at 0.6 to 0.7 V when ``rst`` fell, 1.3 ns after the clock edge. Only the 0.3 um output nmos pulls ``fire`` down, and ``trip`` rises slowly through xm19 against the keeper xm16, which ``fire`` itself holds on. The ramp switch closes on nor(rst, fire), so it closed 0.3 to 1 ns after the reset, at a time set by the previous conversion (``on`` of core P at 0.42 V against 0.26 V for core N, 0.5 ns after the reset in the odd codes). The same copy with a 1 um nmos from ``fire`` to vss, gated by ``rst``, added to the extracted netlist was monotonic at all four corners, with steps of 29.4 to 31.8 ps at ss_1p08V_110C. The comparator now has that device (xm22, also drawn), and ``fire`` is low before the reset ends.
+
+Trim span of 47 mV once the switch closed on time
+   With the ramp switch closing at the end of the reset, the trim bench on a working copy of commit b40a2fa with xm22 drawn (before commit 8fca043) gave spans of -47.6/+47.1 mV at tt_1p20V_27C, -48.3/+46.9 mV at ss_1p08V_110C, -49.0/+49.0 mV at ss_1p08V_m40C and -46.3/+46.0 mV at ff_1p32V_m40C, with largest steps of 3.18 to 3.50 mV. The gain fitted at code 16 had been inflated by the late switch (10.17 ps/mV at typical with 32 ramp units before, against 9.35 ps/mV now), which had hidden the span. Copies of the extracted deck with 7 units of 8.0 um2 added to each ramp gave -44.4/+43.3 mV and 2.92 mV at ss_1p08V_110C (largest step after code 1), +/-45.0 mV and 2.96 mV at ss_1p08V_m40C, and -42.8/+42.5 mV and 2.83 mV at ff_1p32V_m40C. The ramp capacitor is now 32 units of 3.06 um, then 3.10 um (9.61 um2, about 38.4 of the trim's units), in the places that dummies held before. The larger plates leave gaps of 0.1 um in each ramp row, so the array script closes the metal5 holes between four plates of one net. The first size left ss_1p08V_m40C at 3.004 mV for the largest step, the second one gives the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``signoff sim signoff/intvtc.toml trim --samples 0`` on commit 8fca043
+        - tt_1p20V_27C
+        - ss_1p08V_110C
+        - ss_1p08V_m40C
+        - ff_1p32V_m40C
+      * - low_mv
+        - -43.21
+        - -43.47
+        - -44.31
+        - -42.17
+      * - high_mv
+        - 42.87
+        - 42.80
+        - 44.33
+        - 41.63
+      * - step_mv
+        - 2.873
+        - 2.920
+        - 2.968
+        - 2.820
+      * - step_spread_pct
+        - 1.63
+        - 3.08
+        - 0.22
+        - 2.22
+      * - monotonic
+        - 1
+        - 1
+        - 1
+        - 1
+      * - fit_gain_ps_per_mv
+        - 10.26
+        - 10.90
+        - 11.80
+        - 9.65
+
+   The vtc bench on the same commit gave linearity of 0.060, 0.095, 0.050 and 0.060% and gains of 10.26, 10.77, 11.78 and 9.65 ps/mV at the same corners (4.62% at ss_1p08V_110C before). The step spread stays above 2% at ss_1p08V_110C and ff_1p32V_m40C (``trim_steps_even``, third attempt already recorded).
+
+Largest step at code 0 from the bench's order of codes
+   The trim bench ran its warm-up conversion at code 16 and then code 0, so code 0 was the only code measured right after a jump of 16 codes. At ss_1p08V_110C its step was 34.5 ps against 31.5 ps for the next one. The same deck with the warm-up at code 0 gave 31.8 ps, so a jump of 16 codes leaves about 3 ps (0.3 mV) in the next conversion while vref settles. With a static trim every conversion follows one at the same code, so the bench now warms up at code 0, and settles one conversion at code 16 before its two gain points. The trim search must likewise discard the first conversion after each code change.
+
 Whole channel
 -------------
 
