@@ -158,6 +158,9 @@ Replica of 32 stages
 Replica of 28 stages
    The comparator that was kept fires 0.73 ns after its crossing at ss_1p08V_m40C on the schematic, against the 0.5 ns the sampling deadline was planned with, and its extraction fires later still. Each replica stage moves the sampling edge by one stage delay, about 105 ps at the slow corners, so the replica was cut from 31 to 28 stages (commit 376f0bb), which takes about 0.32 ns off the deadline there and moves the zero-input code down by about three. The chain bench on the extracted core at commit c3d4fbe (``signoff sim signoff/intvtc.toml chain --corner ss_1p08V_m40C,tt_1p20V_27C --samples 0``) gives a zero-input code of 27 at tt_1p20V_27C and 26 at ss_1p08V_m40C, with staircase codes from 10 to 44 at typical, so the code no longer sits in the middle of the line, and the staircase keeps 9 codes of room at the low end. The settling row still fails at ss_1p08V_m40C (see Extracted channel with the redrawn comparator, under drawn core). ff_1p32V_m40C and ss_1p08V_110C were not run with 28 stages.
 
+Replica of 26 stages
+   With the fire clear described under the whole channel, the chain bench at ss_1p08V_m40C still came within about 0.1 ns of the settling row in copies of its deck. The replica was cut from 28 to 26 stages (commit 0043297), which takes about 0.21 ns off the sampling edge at the slow corners. The tdc bench (``signoff sim signoff/intvtc.toml tdc --samples 0``, commit 0043297) gives a zero-input code of 26 at tt_1p20V_27C and ss_1p08V_m40C, ``tdc.stop_path_ns`` of 2.21 and 3.08 ns and ``tdc.tree_mismatch_ps`` of 5.99 and 7.91 ps, with tau unchanged at 75.5 and 105.1 ps. The bench had still probed the stop tree's input at the 31st replica stage, and is generated again from the netlist.
+
 Faster samplers, tried and dropped
    The last output settles 0.18 ns after the last sampler clock at typical and 0.31 ns at ss_1p08V_m40C, most of it in the sampler at the edge of the code, whose input is smallest. With the 4 um header, doubling the regenerative pair moved ``tdc.settle_path_ns`` from 2.754 to 2.765 ns at typical for 26 uW more, and doubling the output latch as well gave 3.394 ns. The sampler was left as it was.
 
@@ -234,7 +237,7 @@ Redrawn comparator at 1.18 ns on the extraction
    The first drawing of the redesigned comparator (commit b4d7ad6) matched the schematic, but the comparator bench on its extraction (``signoff sim signoff/intvtc.toml comparator -j 2``) gave ``comparator.delay_ns`` of 1.179 ns at tt_1p20V_27C, 1.338 ns at ss_1p08V_110C, 1.363 ns at ss_1p08V_m40C and 1.012 ns at ff_1p32V_m40C, against 0.712 to 0.817 ns on the schematic, and a threshold of 118 mV at typical. Copies of that bench's typical deck, each with the extracted capacitors of some nets of both comparators removed, gave 0.635 ns with none of the comparator's wiring, 0.808 ns without up, down, mirror, trip, supply and release, 0.919 ns without trip alone (18.9 fF), 1.001 ns without a and b (about 20.8 fF each), 1.059 ns without up and down, 1.124 ns without mirror and 1.093 ns without tail and tail2, so trip costs about 14 ps for each fF. Two causes were found. Trip reached four channels, and its track lay deep in a channel of nine tracks, so its stubs were 8 to 11 um long. In the input pair, the generator's metal2 on the source stripes and the source stubs beside every drain stub gave a 10.8 fF to tail. The sources of the pair, m5/m6 and both tail devices are now joined on metal1 to their own ring, trip stays within two adjacent channels as the top track of each, and the tracks are 0.7 um apart. Trip fell to 9.5 fF, a and b to 12.4 and 11.5 fF, and the delay to 0.972 ns at typical (commit e614d4c, figures under Comparator on the extracted core).
 
 Extracted channel with the redrawn comparator, open
-   With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures.
+   With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures. The settling row was later met by clearing the fire nets in the tdc (see Ramps held off by the comparators' slow clear, under whole channel).
 
 Whole channel
 -------------
@@ -297,6 +300,75 @@ Code settled after the next clock edge at ss_1p08V_m40C
         - about -0.2
 
    The last column is the review's run. At ss_1p08V_m40C the margin is 0.43 ns against the row's 0.5 ns. The comparator that is being redesigned for a delay of at most 0.5 ns at every corner takes about 0.23 ns off the firing time there, and the row stands on the pending list until it lands. The staircase codes now run from 12 to 50 at typical, 16 to 46 at ss_1p08V_110C, 15 to 47 at ss_1p08V_m40C and 9 to 52 at ff_1p32V_m40C, the zero-input code is 31 at every corner, and the power at typical is 1.154 mW (``chain.power_mw``, 1.135 mW before).
+
+Ramps held off by the comparators' slow clear
+   At ss_1p08V_m40C the comparator's output falls through its 0.3 um pull-down only once its trip node has been restored, about 0.6 ns after rst rises. Copies of the chain bench's deck cut to three conversions (-150 mV, +150 mV and the ramp conversion, not kept) showed firep still at 0.66 V when rst fell 1.41 ns after the clock edge. The ramp switch's gate is the NOR of rst and fire, so the ramps started about 2.25 ns after the edge instead of about 1.8 ns, and core P crossed its input 0.27 ns later than in the vtc bench, whose fire nets lack the channel's 8 fF of estimated wiring. The same fire level at the end of rst also leaves the comparator's hold device close to latching it again. The tdc now pulls its start and stop inputs low through a 1 um NMOS while rst is high (commit 0043297). In those copies core P then fired 0.56 ns earlier at ss_1p08V_m40C, and at ss_1p08V_110C it fired at 5.43 ns against 6.39 ns in the chain bench before. In copies of the vtc bench's deck with the same devices added on the fire nets, the firing times moved by 0.04 ns at tt_1p20V_27C and not at all at ff_1p32V_m40C, and the power rose by 1.3 uW at typical.
+
+   The vtc, trim, comparator and offset benches load the fire nets with the arbiter and a stand-in for the tdc's first inverter, without the clear. Their figures therefore still show the slow clear. In a copy of the vtc bench's deck at commit 0043297 with the clear added, ``vtc.linearity_pct`` fell from 4.62 to 0.09% at ss_1p08V_110C and from 3.36 to 0.05% at ss_1p08V_m40C, and ``vtc.gain_ps_per_mv`` rose from 8.67 to 9.79 and from 9.65 to 10.72 ps/mV.
+
+Larger ramp current, not used
+   A larger ramp current would shorten the ramp's travel by the same fraction, so about 20% more current would have been needed for the 0.7 ns at ss_1p08V_m40C before the clear was found. The gain falls by the same fraction, which would take it from 8.7 to about 7.2 ps/mV at ss_1p08V_110C, and ±150 mV already spans only about ±12.4 codes there against the ±13 codes that the corner ENOB budget assumes. The supply power would rise by about 56 uW to about 1.485 mW at typical. These figures are estimated from the bench figures above and were not simulated.
+
+Shorter reset pulse, not used
+   At ss_1p08V_m40C the ramps waited for fire to clear, not for rst, so a shorter pulse gave nothing there without the clear. With the clear the ramps are down within about 1.1 ns of the edge, but the benches without the tdc would then end rst with fire above half the supply, where the comparator can latch again. The pulse was left at 1.15 ns at ss_1p08V_m40C.
+
+Sampling deadline with the fire clear
+   The events of the chain bench's ramp conversion with the fire clear and a 26-stage replica (``signoff sim signoff/intvtc.toml chain --corner C --samples 0`` on commit 0043297) are below. The columns marked before are the same bench on commit c3d4fbe at ss_1p08V_m40C, and on commit b40a2fa, whose circuits are those of c3d4fbe, at ss_1p08V_110C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - event (ns after the clock edge)
+        - tt_1p20V_27C
+        - ss_1p08V_110C
+        - ss_1p08V_m40C
+        - ff_1p32V_m40C
+        - ss_1p08V_110C before
+        - ss_1p08V_m40C before
+      * - reset ends (``chain.reset_end_ns``)
+        - 1.02
+        - 1.29
+        - 1.38
+        - 0.85
+        - 1.29
+        -
+      * - trim plates move (``chain.plate_ns``)
+        - 1.24
+        - 1.63
+        - 1.65
+        - 0.99
+        - 1.63
+        -
+      * - core P fires at +150 mV (``chain.fire_ns``)
+        - 4.78
+        - 5.41
+        - 5.79
+        - 4.25
+        - 6.39
+        - 6.45
+      * - samplers clocked (``chain.sample_ns``)
+        - 7.02
+        - 8.52
+        - 8.92
+        - 6.07
+        - 9.72
+        - 9.80
+      * - code settled (``chain.settle_ns``)
+        - 7.23
+        - 8.87
+        - 9.29
+        - 6.96
+        - 10.08
+        - 10.19
+      * - margin to the next edge (``chain.settle_margin_ns``)
+        - 2.77
+        - 1.13
+        - 0.71
+        - 3.04
+        - -0.08
+        - -0.19
+
+   The staircase is now strictly increasing at every corner, with codes from 8 to 43 at tt_1p20V_27C, 13 to 39 at ss_1p08V_110C, 12 to 40 at ss_1p08V_m40C and 5 to 45 at ff_1p32V_m40C, no error in ``first``, and a zero-input code of 26 (25 at ff_1p32V_m40C). Before, at ss_1p08V_110C, the codes ran 10 17 19 22 24 27 29 27 34 32 34 36 with one error in ``first``. ``chain.power_mw`` is 1.409 mW at typical (1.429 mW before). ``signoff sim signoff/intvtc.toml bias --samples 0`` on the same commit gives an overshoot of 0.11 to 0.50% over the four corners. The vtc bench's figures are unchanged by construction and are given in the entry on the clear.
 
 Chain bench CPU time
    The chain bench took 28.9 to 34.2 minutes a corner in a clean-clone CI run on another machine of this kind, and the extracted core will add nodes. Matrix loading, which is device evaluation, takes about 91% of the analysis time, so the cost follows the number of Newton iterations. The codes need the accuracy of gear steps of 10 ps: a 5 ps gear run read the same codes, while gear at 50 ps, trapezoidal steps of 30 or 50 ps, or gear with reltol 1e-3 or a truncation tolerance (trtol) of 20 or 50 each moved one to four codes by one toward the middle, because the line's stage delay comes out long (local runs at tt_1p20V_27C on the cells of commit 3c8ee7a, not kept). The deck now takes trapezoidal steps of at most 20 ps with reltol 1e-3 and trtol 2.1, which allows three times gear's truncation error and is taken back by the trapezoidal rule's smaller error constant, and it solves with KLU in place of SPARSE. In one ``signoff sim`` run at tt_1p20V_27C, with the previous deck (commit 9263e52) and the new one (commit fd6560a) as two benches of a configuration outside ``signoff/``, the previous deck took 1362 s and the new one 598 s of ngspice's analysis time (a ratio of 0.44) in 59,577 and 32,151 Newton iterations, although the new deck runs one conversion more. Both read the same code and ``first`` on all 14 conversions, and their power figures are 1.1530 and 1.1536 mW. The other corners were not run with the previous deck. There the new deck reads the same codes as the same deck at reltol 1e-4 and trtol 7 (commit c3bb599), except code 6 at ff_1p32V_m40C (29 against 28). The new deck's longest run at the four corners took 10.4 minutes (ff_1p32V_m40C), and the bench's ``minutes`` is set to 30 for a slower machine.

@@ -3,7 +3,7 @@
 intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop sensing, built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 110 C). A ±150 mV differential input is turned into a firing-time difference by two matched ramp cores, and the time difference into a 63-level thermometer code by a differential delay line with sense-amplifier samplers. The midpoint is trimmed by a switched cap_cmim divider with a 5-bit code, which a production tester sets through a test mode. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
 
 ```
-            +------------+  inp   +-----------+ rampp +------------+ firep +---------+ replica 28 stages   +-----------+
+            +------------+  inp   +-----------+ rampp +------------+ firep +---------+ replica 26 stages   +-----------+
  vinp ----->|            |------->| ramp core |------>| comparator |--+--->|         |-------------------->| stop tree |--+
  vinn ----->| input_mux  |  inn   +-----------+       +------------+  |    |         |                     +-----------+  | clocks
  frcp ----->|            |------->| ramp core |------>| comparator |--|-+->|   tdc   | start tree, 63 stages, taps       | 64 samplers
@@ -15,7 +15,7 @@ intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop s
  clk   --> clock_gen: rst, plate
 ```
 
-Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 28 stages, clocks the samplers, so the code sits near 27 at zero input and rises with the input. The replica is three stages shorter than the middle of the line to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
+Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 26 stages, clocks the samplers, so the code sits near 26 at zero input and rises with the input. The replica is five stages shorter than the middle of the line, and the tdc pulls both comparator outputs low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
 
 ## Results
 
@@ -58,7 +58,7 @@ vtc_core is now drawn (`make layout`, `layout/`, doc/vtc_core.rst) and simulated
 | chain.settle_margin_ns | 2.53 | not run | -0.19 | not run |
 | chain.power_mw | 1.429 | | | |
 
-The slow corners fail on the extraction: the trim is not monotonic and the code settles after the next clock edge at ss_1p08V_m40C. These rows stand on `signoff/pending` with their figures, and the causes found so far are in doc/design_notes.rst. vtc_core's own configuration (`signoff/vtc_core.toml`) passes lvs and drc at 62592 um2.
+The slow corners fail on the extraction: the trim is not monotonic and the code settles after the next clock edge at ss_1p08V_m40C. With the fire clear in the tdc and a 26-stage replica (commit 0043297), the chain bench gives a settling margin of 2.77, 1.13, 0.71 and 3.04 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, a strictly increasing staircase at every corner (codes 8 to 43 at typical) and 1.409 mW at typical. These rows stand on `signoff/pending` with their figures, and the causes found so far are in doc/design_notes.rst. vtc_core's own configuration (`signoff/vtc_core.toml`) passes lvs and drc at 62592 um2.
 
 The run of the first table printed these figures for the design review's findings:
 
