@@ -51,14 +51,6 @@ emit "xmrstc reset reset_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4"
 emit "xmrstd reset reset_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2"
 emit ""
 
-emit "* fire clear during rst"
-emit "* the comparator pulls fire down through a 0.3u device, and at ss -40 c fire was still above half"
-emit "* the supply when rst fell, so the ramp switches stayed off 0.9 ns longer. 1u on each input clears"
-emit "* fire within the pulse and costs about 1 uW while it overlaps the comparator's own pull-up"
-emit "xmstartclear start rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1"
-emit "xmstopclear stop rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1"
-emit ""
-
 emit "* start splitter, 2u/1u then 1u/0.6u"
 splitter start start
 emit ""
