@@ -1,4 +1,4 @@
-set replica_stages [expr {$argc > 0 ? [lindex $argv 0] : 26}]
+set replica_stages [expr {$argc > 0 ? [lindex $argv 0] : 24}]
 set lines {}
 
 proc emit {text} {
@@ -99,7 +99,7 @@ stage_input_dummy stopdtree2 stop_tree2
 emit ""
 
 emit "* offset replica, $replica_stages stages, one of them against the head stage"
-emit "* about five stages short of the line's centre, which moves the sampling edge earlier at the slow corners"
+emit "* about seven stages short of the line's centre, which moves the sampling edge earlier at the slow corners"
 emit "xreplica1 vdd vss vbl reset stop_p stop_n replica_p1 replica_n1 delay_stage"
 for {set k 2} {$k <= $replica_stages} {incr k} {
     set previous [expr {$k - 1}]

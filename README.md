@@ -3,7 +3,7 @@
 intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop sensing, built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 110 C). A ±150 mV differential input is turned into a firing-time difference by two matched ramp cores, and the time difference into a 63-level thermometer code by a differential delay line with sense-amplifier samplers. The midpoint is trimmed by a switched cap_cmim divider with a 5-bit code, which a production tester sets through a test mode. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
 
 ```
-            +------------+  inp   +-----------+ rampp +------------+ firep +---------+ replica 26 stages   +-----------+
+            +------------+  inp   +-----------+ rampp +------------+ firep +---------+ replica 24 stages   +-----------+
  vinp ----->|            |------->| ramp core |------>| comparator |--+--->|         |-------------------->| stop tree |--+
  vinn ----->| input_mux  |  inn   +-----------+       +------------+  |    |         |                     +-----------+  | clocks
  frcp ----->|            |------->| ramp core |------>| comparator |--|-+->|   tdc   | start tree, 63 stages, taps       | 64 samplers
@@ -15,7 +15,7 @@ intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop s
  clk   --> clock_gen: rst, plate
 ```
 
-Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 26 stages, clocks the samplers, so the code sits near 26 at zero input and rises with the input. The replica is five stages shorter than the middle of the line, and the tdc pulls both comparator outputs low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
+Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 24 stages, clocks the samplers, so the code sits near 24 at zero input and rises with the input. The replica is seven stages shorter than the middle of the line, and each comparator pulls its output low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
 
 ## Results
 
