@@ -230,14 +230,14 @@ Row array with 32 ramp units, span short of the aim
 Steps compressed toward the top code on the extraction, open
    At commit 27e3c10 the trim bench (``signoff sim signoff/intvtc.toml trim --corner C --samples 0``) gave a step spread of 3.98% at tt_1p20V_27C, 3.25% at ff_1p32V_m40C, 5.10% at ss_1p08V_110C and 3.46% at ss_1p08V_m40C, against the 2% of ``trim_steps_even``. Copies of the trim bench's deck from the 32-unit working copy above at tt_1p20V_27C were run with the extraction's wiring capacitors removed by class. With none of them the spread was 1.36%, with only those on the ramps 0.78%, with the ramps' and the ramp current path's (sources, drains, vbp, vbc) 0.83%, with the ramps' and the comparators' 1.79%, with all but the plates' capacitors to other nets 2.31%, and with all 4.04%. About 1.7% therefore comes from the charge that the plate wiring draws from vref, and about 1% from the comparator's own wiring. The first has a floor, since each line must run from the far half of its row to the exit, so moving the plate lines from metal4 to metal3 only cut core n's plate capacitance to nets that do not follow the plates from 80 to 74 fF. The schematic alone (``signoff sim signoff/intvtc.toml trim --corner C --samples 0 --schematic``) gives 1.61% at tt_1p20V_27C with 32 units on that working copy and 3.35% at ss_1p08V_110C with 30 units at commit 13607cd, so the row cannot be met by the layout alone at the hot slow corner.
 
-Trim not monotonic at the slow corners on the extraction, open
-   At ss_1p08V_110C the extracted core at commit 27e3c10 gave steps of 50, -46, 101 and -48 ps between codes 15 and 19, where the two comparators fire within about 50 ps of each other, and a largest step of 8.31 mV (8.12 mV at ss_1p08V_m40C). The jump also moves the middle code and inflates the gain fitted at code 16 (12.17 and 13.02 ps/mV), so the trim span in mV comes out short there (-35.87 and +28.55 mV at ss_1p08V_110C). The drawing at commit 715987a does the same (6.91 mV, not monotonic), so it is not caused by the new array. A copy of that corner's deck at commit 13607cd with the comparators' wiring capacitors removed from the extraction was monotonic with steps of 29.7 to 31.9 ps, and one without the wiring of the shared bias and reset lines (vbc, vbt, vbp, rst, rstb) still jumped. The comparator's own wiring thus lets one firing disturb the other. This waits for the comparator's redesign and redraw.
+Trim not monotonic at the slow corners on the extraction
+   At ss_1p08V_110C the extracted core at commit 27e3c10 gave steps of 50, -46, 101 and -48 ps between codes 15 and 19, where the two comparators fire within about 50 ps of each other, and a largest step of 8.31 mV (8.12 mV at ss_1p08V_m40C). The jump also moves the middle code and inflates the gain fitted at code 16 (12.17 and 13.02 ps/mV), so the trim span in mV comes out short there (-35.87 and +28.55 mV at ss_1p08V_110C). The drawing at commit 715987a does the same (6.91 mV, not monotonic), so it is not caused by the new array. A copy of that corner's deck at commit 13607cd with the comparators' wiring capacitors removed from the extraction was monotonic with steps of 29.7 to 31.9 ps, and one without the wiring of the shared bias and reset lines (vbc, vbt, vbp, rst, rstb) still jumped. The comparator's own wiring thus lets one firing disturb the other. This waits for the comparator's redesign and redraw. The redrawn comparator did the same, and the cause was its slow clear through the comparator's wiring on ``fire``, mended by xm22 (see Comparator output not cleared within the reset pulse).
 
 Redrawn comparator at 1.18 ns on the extraction
    The first drawing of the redesigned comparator (commit b4d7ad6) matched the schematic, but the comparator bench on its extraction (``signoff sim signoff/intvtc.toml comparator -j 2``) gave ``comparator.delay_ns`` of 1.179 ns at tt_1p20V_27C, 1.338 ns at ss_1p08V_110C, 1.363 ns at ss_1p08V_m40C and 1.012 ns at ff_1p32V_m40C, against 0.712 to 0.817 ns on the schematic, and a threshold of 118 mV at typical. Copies of that bench's typical deck, each with the extracted capacitors of some nets of both comparators removed, gave 0.635 ns with none of the comparator's wiring, 0.808 ns without up, down, mirror, trip, supply and release, 0.919 ns without trip alone (18.9 fF), 1.001 ns without a and b (about 20.8 fF each), 1.059 ns without up and down, 1.124 ns without mirror and 1.093 ns without tail and tail2, so trip costs about 14 ps for each fF. Two causes were found. Trip reached four channels, and its track lay deep in a channel of nine tracks, so its stubs were 8 to 11 um long. In the input pair, the generator's metal2 on the source stripes and the source stubs beside every drain stub gave a 10.8 fF to tail. The sources of the pair, m5/m6 and both tail devices are now joined on metal1 to their own ring, trip stays within two adjacent channels as the top track of each, and the tracks are 0.7 um apart. Trip fell to 9.5 fF, a and b to 12.4 and 11.5 fF, and the delay to 0.972 ns at typical (commit e614d4c, figures under Comparator on the extracted core).
 
-Extracted channel with the redrawn comparator, open
-   With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures. The settling row was later met by clearing the fire nets in the tdc (see Ramps held off by the comparators' slow clear, under whole channel).
+Extracted channel with the redrawn comparator
+   With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures. The cause of both was found later in the comparator's slow clear, which held the ramp switches off after the reset by a time that depended on the previous conversion (see Comparator output not cleared within the reset pulse, and Ramps held off by the comparators' slow clear, under whole channel).
 
 Comparator output not cleared within the reset pulse
    The trim bench on the extracted core at commit b40a2fa (``signoff sim signoff/intvtc.toml trim --corner ss_1p08V_110C --samples 0``) gave steps of 23 ps from code 1 to 15, then codes 16 to 26 alternating by about 240 ps between odd and even, and every code from 27 up 246 ps low. A copy of that deck with the comparator and ramp switch nodes saved showed both comparators' delays equal (1.085 to 1.090 ns), but ``fire`` still at 0.6 to 0.7 V when ``rst`` fell, 1.3 ns after the clock edge. Only the 0.3 um output nmos pulls ``fire`` down, and ``trip`` rises slowly through xm19 against the keeper xm16, which ``fire`` itself holds on. The ramp switch closes on nor(rst, fire), so it closed 0.3 to 1 ns after the reset, at a time set by the previous conversion (``on`` of core P at 0.42 V against 0.26 V for core N, 0.5 ns after the reset in the odd codes). The same copy with a 1 um nmos from ``fire`` to vss, gated by ``rst``, added to the extracted netlist was monotonic at all four corners, with steps of 29.4 to 31.8 ps at ss_1p08V_110C. The comparator now has that device (xm22, also drawn), and ``fire`` is low before the reset ends.
@@ -419,6 +419,50 @@ Sampling deadline with the fire clear
         - -0.19
 
    The staircase is now strictly increasing at every corner, with codes from 8 to 43 at tt_1p20V_27C, 13 to 39 at ss_1p08V_110C, 12 to 40 at ss_1p08V_m40C and 5 to 45 at ff_1p32V_m40C, no error in ``first``, and a zero-input code of 26 (25 at ff_1p32V_m40C). Before, at ss_1p08V_110C, the codes ran 10 17 19 22 24 27 29 27 34 32 34 36 with one error in ``first``. ``chain.power_mw`` is 1.409 mW at typical (1.429 mW before). ``signoff sim signoff/intvtc.toml bias --samples 0`` on the same commit gives an overshoot of 0.11 to 0.50% over the four corners. The vtc bench's figures are unchanged by construction and are given in the entry on the clear.
+
+Replica of 24 stages
+   The fire clear moved from the tdc into the comparator (xm22, see Comparator output not cleared within the reset pulse, under drawn core), and the tdc's own clear was removed (commit cabaaeb). With the ramp capacitor of 32 larger units the ramps run about 8% slower, and the chain bench on commit cabaaeb (``signoff sim signoff/intvtc.toml chain --samples 0``) gave a settling margin of 0.35 ns at ss_1p08V_m40C (core P fired 6.15 ns after the clock edge, against 5.79 ns with the 30-unit capacitor). The replica was cut from 26 to 24 stages, which moves the sampling edge about 0.21 ns earlier at the slow corners and the codes down by two. A larger ramp current would have kept the codes in place, but it moves the bias block's Wilson ratio or the drawn ramp sources, and was not tried. The events of the ramp conversion with the circuits of commit 60f6571 are below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - event (ns after the clock edge)
+        - tt_1p20V_27C
+        - ss_1p08V_110C
+        - ss_1p08V_m40C
+        - ff_1p32V_m40C
+      * - reset ends (``chain.reset_end_ns``)
+        - 1.02
+        - 1.29
+        - 1.39
+        - 0.85
+      * - trim plates move (``chain.plate_ns``)
+        - 1.24
+        - 1.63
+        - 1.65
+        - 0.99
+      * - core P fires at +150 mV (``chain.fire_ns``)
+        - 5.09
+        - 5.73
+        - 6.15
+        - 4.54
+      * - samplers clocked (``chain.sample_ns``)
+        - 7.18
+        - 8.64
+        - 9.07
+        - 6.23
+      * - code settled (``chain.settle_ns``)
+        - 7.43
+        - 9.16
+        - 9.44
+        - 6.41
+      * - margin to the next edge (``chain.settle_margin_ns``)
+        - 2.57
+        - 0.84
+        - 0.56
+        - 3.59
+
+   The staircase is strictly increasing at every corner, with codes from 4 to 42 at tt_1p20V_27C, 9 to 38 at ss_1p08V_110C, 8 to 39 at ss_1p08V_m40C and 2 to 45 at ff_1p32V_m40C, no error in ``first``, and a zero-input code of 23 or 24. ``chain.power_mw`` is 1.408 mW at typical. The margin at ss_1p08V_m40C is 0.06 ns above the row, and the low end at ff_1p32V_m40C is one code above it.
 
 Chain bench CPU time
    The chain bench took 28.9 to 34.2 minutes a corner in a clean-clone CI run on another machine of this kind, and the extracted core will add nodes. Matrix loading, which is device evaluation, takes about 91% of the analysis time, so the cost follows the number of Newton iterations. The codes need the accuracy of gear steps of 10 ps: a 5 ps gear run read the same codes, while gear at 50 ps, trapezoidal steps of 30 or 50 ps, or gear with reltol 1e-3 or a truncation tolerance (trtol) of 20 or 50 each moved one to four codes by one toward the middle, because the line's stage delay comes out long (local runs at tt_1p20V_27C on the cells of commit 3c8ee7a, not kept). The deck now takes trapezoidal steps of at most 20 ps with reltol 1e-3 and trtol 2.1, which allows three times gear's truncation error and is taken back by the trapezoidal rule's smaller error constant, and it solves with KLU in place of SPARSE. In one ``signoff sim`` run at tt_1p20V_27C, with the previous deck (commit 9263e52) and the new one (commit fd6560a) as two benches of a configuration outside ``signoff/``, the previous deck took 1362 s and the new one 598 s of ngspice's analysis time (a ratio of 0.44) in 59,577 and 32,151 Newton iterations, although the new deck runs one conversion more. Both read the same code and ``first`` on all 14 conversions, and their power figures are 1.1530 and 1.1536 mW. The other corners were not run with the previous deck. There the new deck reads the same codes as the same deck at reltol 1e-4 and trtol 7 (commit c3bb599), except code 6 at ff_1p32V_m40C (29 against 28). The new deck's longest run at the four corners took 10.4 minutes (ff_1p32V_m40C), and the bench's ``minutes`` is set to 30 for a slower machine.

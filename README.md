@@ -45,20 +45,36 @@ Figures are from transistor-level schematics with estimated wire loads, simulate
 
 ### Extracted core
 
-vtc_core is now drawn (`make layout`, `layout/`, doc/vtc_core.rst) and simulated from its extraction in every bench that uses it. With the redrawn comparator, at commit c3d4fbe, `signoff sim signoff/intvtc.toml BENCH --samples 0` printed:
+vtc_core is drawn (`make layout`, `layout/`, doc/vtc_core.rst) and simulated from its extraction in every bench that uses it. `signoff sim signoff/intvtc.toml BENCH --samples 0` printed the figures below, the comparator, trim, vtc and offset benches on the circuits of commit 8fca043 and the chain bench on those of commit 60f6571, which differ only in the tdc.
 
 | figure | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|
-| comparator.delay_ns | 0.972 | 1.094 | 1.126 | 0.836 |
-| trim.low_mv / trim.high_mv | -44.54 / 40.29 | -41.88 / 8.29 | -30.95 / 14.74 | -46.09 / 45.39 |
-| trim.step_mv | 2.99 | 20.99 | 17.59 | 3.09 |
-| trim.monotonic | 0 | 0 | 0 | 1 |
-| chain codes low to high, zero-input code | 10 to 44, 27 | not run | 14 to 37, 26 | not run |
-| chain.monotonic | 1 | not run | 0 | not run |
-| chain.settle_margin_ns | 2.53 | not run | -0.19 | not run |
-| chain.power_mw | 1.429 | | | |
+| vtc.linearity_pct | 0.060 | 0.095 | 0.050 | 0.060 |
+| vtc.gain_ps_per_mv | 10.26 | 10.77 | 11.78 | 9.65 |
+| comparator.delay_ns | 0.983 | 1.113 | 1.141 | 0.845 |
+| trim.low_mv / trim.high_mv | -43.21 / 42.87 | -43.47 / 42.80 | -44.31 / 44.33 | -42.17 / 41.63 |
+| trim.step_mv | 2.873 | 2.920 | 2.968 | 2.820 |
+| trim.step_spread_pct | 1.63 | 3.08 | 0.22 | 2.22 |
+| trim.monotonic | 1 | 1 | 1 | 1 |
+| offset.untrimmed_mv | 2.82 | 2.69 | 2.71 | 2.92 |
+| offset.trim_code | 17 | 17 | 16 | 17 |
+| offset.trimmed_mv | -1.34 | -1.48 | 1.28 | -1.12 |
+| chain codes from -140 to +140 mV | 4 8 11 15 18 22 25 29 32 35 39 42 | 9 12 15 17 20 22 25 28 30 33 35 38 | 8 11 14 17 19 22 25 28 31 34 36 39 | 2 5 9 13 17 21 25 29 33 37 41 45 |
+| chain.code_zero | 23 | 24 | 24 | 23 |
+| chain.settle_margin_ns | 2.57 | 0.84 | 0.56 | 3.59 |
+| chain.power_mw | 1.408 | | | |
 
-The slow corners fail on the extraction: the trim is not monotonic and the code settles after the next clock edge at ss_1p08V_m40C. With the fire clear in the tdc and a 26-stage replica (commit 0043297), the chain bench gives a settling margin of 2.77, 1.13, 0.71 and 3.04 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, a strictly increasing staircase at every corner (codes 8 to 43 at typical) and 1.409 mW at typical. These rows stand on `signoff/pending` with their figures, and the causes found so far are in doc/design_notes.rst. vtc_core's own configuration (`signoff/vtc_core.toml`) passes lvs and drc at 62592 um2.
+The offset bench over the 10 fixed-seed mismatch samples at tt_1p20V_27C (`signoff sim signoff/intvtc.toml offset --corner tt_1p20V_27C --samples 10`, circuits of commit 60f6571) gave these offsets:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| offset.untrimmed_mv | 7.98 | 6.64 | 9.41 | 8.33 | 2.25 | 4.53 | -1.64 | -1.06 | 4.68 | -5.46 |
+| offset.trim_code | 18 | 18 | 19 | 19 | 16 | 17 | 15 | 15 | 17 | 14 |
+| offset.trimmed_mv | 0.99 | -0.27 | -0.32 | -1.34 | 0.87 | 0.35 | -0.28 | 0.30 | 0.47 | -1.34 |
+
+The trim bench over the same samples gave largest steps of 2.863 to 2.919 mV and a monotonic trim in all 10.
+
+The comparator's delay (0.5 ns at every corner, 0.35 ns at typical), the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C, and the comparator's threshold sigma over 30 samples (4.265 mV against 4 mV) are missed and stand on `signoff/pending` with their figures. vtc_core's own configuration (`signoff/vtc_core.toml`) passes lvs and drc at 62592 um2.
 
 The run of the first table printed these figures for the design review's findings:
 
