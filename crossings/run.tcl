@@ -14,11 +14,12 @@ foreach {option value} $argv {
     }
 }
 
-# one call per bench, so that a missing or failing bench does not stop the others
+# one call per bench, so that a missing or failing bench does not stop the others. The
+# mismatch samples belong to the typical corner and are left out here
 set failed {}
 foreach bench $benches {
     puts "== $bench at [join $corners {, }]"
-    if {[catch {exec signoff sim $config $bench --corner [join $corners ,] -j $jobs >@ stdout 2>@ stderr}]} {
+    if {[catch {exec signoff sim $config $bench --corner [join $corners ,] --samples 0 -j $jobs >@ stdout 2>@ stderr}]} {
         lappend failed $bench
     }
 }

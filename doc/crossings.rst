@@ -42,9 +42,9 @@ Running
 
 ``crossings/crossings.toml`` includes the locked limits and the crossing corners, and lists the same cells, simulator options and bench decks as ``signoff/intvtc.toml``. It sits outside ``signoff/`` because CI runs every configuration in that folder, and the locked file takes no corners of the project's own. The two files must list the same cells and options, so a change to one is made to the other.
 
-``make crossings`` runs ``tclsh crossings/run.tcl``, which calls, for each bench in turn::
+``make crossings`` runs ``tclsh crossings/run.tcl``, which calls, for each bench in turn and without the mismatch samples::
 
-   signoff sim crossings/crossings.toml BENCH --corner ff_1p08V_110C,ss_1p08V_m40C_bcs,ss_1p08V_110C_bcs,ff_1p32V_m40C_wcs -j 3
+   signoff sim crossings/crossings.toml BENCH --corner ff_1p08V_110C,ss_1p08V_m40C_bcs,ss_1p08V_110C_bcs,ff_1p32V_m40C_wcs --samples 0 -j 3
 
 The benches are bias, vtc, trim, clock_gen, arbiter, comparator and tdc. ``make crossings BENCHES="clock_gen tdc"`` runs a subset. A bench whose deck is missing, or whose simulation fails, does not stop the others, but the target ends with an error that names it. Each bench leaves its figures, with the rows of the specification that they meet or miss, in ``build/signoff/crossings.sim.BENCH/spec/table.md`` and ``values.csv``, and each run's deck and log beside them.
 
@@ -53,7 +53,7 @@ A block that stops working or misses a row at a crossing is mended and the case 
 Results
 -------
 
-The configuration was proved with the clock generator's bench alone (``make crossings BENCHES=clock_gen`` on commit dfcee62). Its figures lie inside the ranges that the same bench gives at the four corners of the locked file (reset 0.74 to 1.15 ns, plate gap 0.112 to 0.270 ns).
+``make crossings`` on the circuits of commit f7ae04b (extracted core, bias and vtc benches) and, after the mismatch samples were left out of ``crossings/run.tcl``, ``tclsh crossings/run.tcl -benches "trim clock_gen arbiter comparator tdc" -jobs 4`` on the same circuits printed the figures below. The script ended with an error naming trim and comparator, whose rows miss. Every block converts at every crossing, and the rows that a crossing misses are the ones the corners of the locked file miss as well, except the trim's own margin rows at ff_1p08V_110C and the low end of the line at ff_1p32V_m40C_wcs.
 
 .. list-table::
    :header-rows: 1
@@ -63,20 +63,87 @@ The configuration was proved with the clock generator's bench alone (``make cros
      - ss_1p08V_m40C_bcs
      - ss_1p08V_110C_bcs
      - ff_1p32V_m40C_wcs
+   * - ``bias.overshoot_pct``
+     - 0.34
+     - 0.16
+     - 0.50
+     - 0.15
+   * - ``vtc.linearity_pct``
+     - 0.065
+     - 0.036
+     - 0.126
+     - 0.061
+   * - ``vtc.gain_ps_per_mv``
+     - 9.17
+     - 10.14
+     - 9.18
+     - 11.20
+   * - ``trim.low_mv`` / ``trim.high_mv``
+     - -41.26 / 40.25
+     - -42.75 / 42.75
+     - -41.63 / 40.61
+     - -43.76 / 43.31
+   * - ``trim.step_mv``
+     - 2.773
+     - 2.864
+     - 2.812
+     - 2.924
+   * - ``trim.step_spread_pct``
+     - 4.58
+     - 0.55
+     - 4.86
+     - 1.90
+   * - ``trim.monotonic``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator.delay_ns``
+     - 0.863
+     - 1.072
+     - 1.040
+     - 0.896
    * - ``clock_gen.reset_ns``
-     - 0.800
-     - 1.009
-     - 0.924
+     - 0.801
+     - 1.010
+     - 0.925
      - 0.868
    * - ``clock_gen.gap_ns``
-     - 0.203
-     - 0.201
-     - 0.270
-     - 0.112
-   * - ``clock_gen.plate_lead_ns``
-     - -0.041
-     - -0.061
-     - -0.063
-     - -0.028
+     - 0.202
+     - 0.199
+     - 0.268
+     - 0.111
+   * - ``arbiter.resolve_ps``
+     - 278
+     - 658
+     - 501
+     - 172
+   * - ``tdc.tau_ps``
+     - 74.7
+     - 105.0
+     - 105.7
+     - 62.5
+   * - ``tdc.code_zero``
+     - 24
+     - 24
+     - 24
+     - 23
+   * - ``tdc.code_at_m1500ps`` / ``tdc.code_at_1500ps``
+     - 4 / 44
+     - 9 / 38
+     - 10 / 38
+     - 0 / 48
+   * - ``tdc.settle_path_ns``
+     - 2.23
+     - 3.19
+     - 3.19
+     - 1.77
+   * - ``tdc.tree_mismatch_ps``
+     - 5.9
+     - 7.9
+     - 8.5
+     - 4.7
 
-The run of every bench on the final circuits has not been made yet. The comparator's bench (``benches/comparator.sp``) does not exist on that commit, so ``make crossings`` ends with an error that names it until the bench lands.
+The trim's span follows the MIM corner, because the ramp node's wiring does not scale with it: with the smallest capacitors (bcs) the wiring is a larger part of the ramp's total and every lift is smaller. At ff_1p08V_110C the span of -41.26/+40.25 mV still meets the specification's 40 mV, but not the project's own margin rows of 41.5 mV (``trim_low_margin``, ``trim_high_margin``), and the step spread is 4.58% there and 4.86% at ss_1p08V_110C_bcs against the 2% of ``trim_steps_even``, which already misses at ss_1p08V_110C. The comparator's delay misses its own 0.5 ns row at every crossing, as at every corner. These cases are on ``signoff/pending`` under ``crossings``, since CI runs no crossing corner.
+
+At ff_1p32V_m40C_wcs the fast line (62.5 ps a stage) meets the slow ramp of the largest capacitors (11.20 ps/mV), and the tdc bench's input of -1.5 ns reaches code 0. With the zero-input code at 23, -140 mV (about -1.57 ns there) would need 25 codes below it, so the chain's lowest staircase level would sit at the low end of the line and miss ``staircase_off_low_end``. The chain bench itself was not run at the crossings. The 24-stage replica that holds the sampling deadline at ss_1p08V_m40C moved the zero-input code down by two, and a faster ramp would take back both, which is the next step (see Replica of 24 stages in doc/design_notes.rst).
