@@ -74,7 +74,7 @@ The offset bench over the 10 fixed-seed mismatch samples at tt_1p20V_27C (`signo
 
 The trim bench over the same samples gave largest steps of 2.863 to 2.919 mV and a monotonic trim in all 10.
 
-The comparator's delay (0.5 ns at every corner, 0.35 ns at typical), the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C, and the comparator's threshold sigma over 30 samples (4.265 mV against 4 mV) are missed and stand on `signoff/pending` with their figures. vtc_core's own configuration (`signoff/vtc_core.toml`) passes lvs and drc at 62592 um2.
+The comparator's delay (0.5 ns at every corner, 0.35 ns at typical), the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C, and the comparator's threshold sigma over 30 samples (4.265 mV against 4 mV) are missed and stand on `signoff/pending` with their figures. vtc_core's own configuration (`signoff/vtc_core.toml`) passes in the CI run of commit f7ae04b, with `vtc_core.area_um2` of 62592 um2 and `vtc_core.wiring_fF` of 2408 fF.
 
 The run of the first table printed these figures for the design review's findings:
 
@@ -131,16 +131,9 @@ Each command does its own set-up on a fresh machine of this kind.
 
 `make bench BENCH=trim CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
-The chain bench is the long one. Its CPU time in the run of the results table is given below; its time-out in `signoff/intvtc.toml` is twice the typical run.
+The chain bench is the long one. Its present deck took 0.44 of the previous deck's CPU time in one `signoff sim` run of both side by side at tt_1p20V_27C (598 against 1362 s of ngspice's analysis time, doc/design_notes.rst, chain bench CPU time). In the clean-clone CI run of commit f7ae04b it took 833, 776, 774 and 848 s at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C on the extracted core, and its time-out is 30 minutes.
 
-| corner | chain bench CPU time |
-|---|---|
-| tt_1p20V_27C | 16.4 min |
-| ss_1p08V_110C | 13.7 min |
-| ss_1p08V_m40C | 14.8 min |
-| ff_1p32V_m40C | 17.3 min |
-
-These are ngspice's analysis times in the CI run of the results table, with eight simulations running at once on eight cores. The same benches took 18 to 22 minutes in the previous CI run of the same design (commit b6753eb), and a run at typical made earlier, with other simulations sharing the machine, took 27.5 minutes and set the time-out of 55 minutes. The whole CI run took 20.5 minutes of wall time.
+That CI run (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, exit 0) took 65.5 minutes of wall time, with intvtc OPEN and vtc_core PASS. For its first 55 minutes the crossings run shared the eight cores with four simulations, so the figure is not one of CI alone. The aim of 45 minutes has not been shown yet.
 
 ## Pins
 
