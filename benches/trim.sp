@@ -29,7 +29,7 @@ vtmode0 tmode0 0 0
 * code 0 for the warm-up, 0 to 31, then 16 three times
 * each bit moves 0.6 ns after the rising edge, inside the reset pulse. Every code is measured
 * after a conversion at itself or a neighbour, as with a static trim, because a jump of 16
-* codes leaves up to 3 ps in the next conversion at ss_1p08V_110C (vref still settling)
+* codes leaves up to 3 ps in the next conversion at ss_1p08V_110C
 vtrim4 trim4 0 pwl(0 0
 + 171.60n 0 171.65n {vdd})
 vtrim3 trim3 0 pwl(0 0

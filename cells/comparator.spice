@@ -41,7 +41,8 @@ xm19 trip release vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm20 fire trip vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xm21 fire trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * fire cleared by rst as well: through xm21 alone, fire still stood at 0.6 V when rst fell
-* at ss_1p08V_110C on the extraction, so the ramp switch closed late and by history
+* at ss_1p08V_110C on the extraction, so the ramp switch closed late and by history.
+* 1u for margin at the cold corner; 0.5u gave the same trim figures at ss_1p08V_110C
 xm22 fire rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends comparator

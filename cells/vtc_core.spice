@@ -7,7 +7,7 @@
 * core p, trim held at 15.5 units
 xrampp vdd vss vbp vbc rst firep rampp ramp_core
 xcomparep vdd vss vbt rampp inp rst firep comparator
-* ramp capacitor, 32 units of 9.61 um2 (0.46 pF, 38.4 of the trim array's units), sized on the
+* ramp capacitor, 32 units of 9.61 um2 (0.48 pF, 38.4 of the trim array's units), sized on the
 * extracted core for a trim span of about 43 mV at every corner, in rows interleaved with
 * core n's in the common-centroid array
 xcapp0 rampp vss cap_cmim w=3.1u l=3.1u
@@ -47,7 +47,7 @@ xtrimp vdd vss rampp vref plate plateb vss vdd vdd vdd vdd vdd trim_array
 * core n, trim from the pins
 xrampn vdd vss vbp vbc rst firen rampn ramp_core
 xcomparen vdd vss vbt rampn inn rst firen comparator
-* ramp capacitor, 32 units of 9.61 um2 (0.46 pF, 38.4 of the trim array's units), sized on the
+* ramp capacitor, 32 units of 9.61 um2 (0.48 pF, 38.4 of the trim array's units), sized on the
 * extracted core for a trim span of about 43 mV at every corner, in rows interleaved with
 * core p's in the common-centroid array
 xcapn0 rampn vss cap_cmim w=3.1u l=3.1u

@@ -240,7 +240,7 @@ Extracted channel with the redrawn comparator
    With the redrawn comparator merged (commit c3d4fbe, lvs passes), ``signoff sim signoff/intvtc.toml comparator --samples 0`` gave ``comparator.delay_ns`` of 0.972, 1.094, 1.126 and 0.836 ns at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C, and a run with two mismatch samples at typical gave a threshold sigma of 2.17 mV (two samples only; the 30-sample row was not run). The trim bench (``trim --samples 0``) gave -44.54/+40.29 mV, a largest step of 2.99 mV and a step spread of 1.87% at tt_1p20V_27C, but not monotonic; -46.09/+45.39 mV, 3.09 mV and 2.10% at ff_1p32V_m40C, monotonic; and at ss_1p08V_110C and ss_1p08V_m40C spans of -41.88/+8.29 and -30.95/+14.74 mV with steps of 21.0 and 17.6 mV, not monotonic. The slow-corner fault seen at commit 27e3c10 (one comparator's firing disturbing the other when both fire close together) is thus worse with the redrawn comparator. The chain bench (``chain --corner ss_1p08V_m40C,tt_1p20V_27C``) gave codes 10 to 44, a settling margin of 2.53 ns and 1.429 mW at tt_1p20V_27C, and at ss_1p08V_m40C a margin of -0.19 ns (core P fires 6.45 ns after the clock edge, samplers 9.80 ns, settled 10.19 ns) with a staircase that is not monotonic. Not yet found: which coupling of the comparators' wiring carries the disturbance (the next step is the copy of the deck with the wiring capacitors of one net class at a time removed, as at commit 27e3c10), and how the 0.7 ns for the settling row is to be won at ss_1p08V_m40C (a faster ramp from a larger ramp current, which keeps the trim's lift in mV, is the candidate). All rows are on the pending list with these figures. The cause of both was found later in the comparator's slow clear, which held the ramp switches off after the reset by a time that depended on the previous conversion (see Comparator output not cleared within the reset pulse, and Ramps held off by the comparators' slow clear, under whole channel).
 
 Comparator output not cleared within the reset pulse
-   The trim bench on the extracted core at commit b40a2fa (``signoff sim signoff/intvtc.toml trim --corner ss_1p08V_110C --samples 0``) gave steps of 23 ps from code 1 to 15, then codes 16 to 26 alternating by about 240 ps between odd and even, and every code from 27 up 246 ps low. A copy of that deck with the comparator and ramp switch nodes saved showed both comparators' delays equal (1.085 to 1.090 ns), but ``fire`` still at 0.6 to 0.7 V when ``rst`` fell, 1.3 ns after the clock edge. Only the 0.3 um output nmos pulls ``fire`` down, and ``trip`` rises slowly through xm19 against the keeper xm16, which ``fire`` itself holds on. The ramp switch closes on nor(rst, fire), so it closed 0.3 to 1 ns after the reset, at a time set by the previous conversion (``on`` of core P at 0.42 V against 0.26 V for core N, 0.5 ns after the reset in the odd codes). The same copy with a 1 um nmos from ``fire`` to vss, gated by ``rst``, added to the extracted netlist was monotonic at all four corners, with steps of 29.4 to 31.8 ps at ss_1p08V_110C. The comparator now has that device (xm22, also drawn), and ``fire`` is low before the reset ends.
+   The trim bench on the extracted core at commit b40a2fa (``signoff sim signoff/intvtc.toml trim --corner ss_1p08V_110C --samples 0``) gave steps of 23 ps from code 1 to 15, then codes 16 to 26 alternating by about 240 ps between odd and even, and every code from 27 up 246 ps low. A copy of that deck with the comparator and ramp switch nodes saved showed both comparators' delays equal (1.085 to 1.090 ns), but ``fire`` still at 0.6 to 0.7 V when ``rst`` fell, 1.3 ns after the clock edge. Only the 0.3 um output nmos pulls ``fire`` down, and ``trip`` rises slowly through xm19 against the keeper xm16, which ``fire`` itself holds on. The ramp switch closes on nor(rst, fire), so it closed 0.3 to 1 ns after the reset, at a time set by the previous conversion (``on`` of core P at 0.42 V against 0.26 V for core N, 0.5 ns after the reset in the odd codes). The same copy with a 1 um nmos from ``fire`` to vss, gated by ``rst``, added to the extracted netlist was monotonic at all four corners, with steps of 29.4 to 31.5 ps from code 1 up at ss_1p08V_110C (34.5 ps from code 0, see Largest step at code 0 from the bench's order of codes). The comparator now has that device (xm22, also drawn), and ``fire`` is low before the reset ends.
 
 Trim span of 47 mV once the switch closed on time
    With the ramp switch closing at the end of the reset, the trim bench on a working copy of commit b40a2fa with xm22 drawn (before commit 8fca043) gave spans of -47.6/+47.1 mV at tt_1p20V_27C, -48.3/+46.9 mV at ss_1p08V_110C, -49.0/+49.0 mV at ss_1p08V_m40C and -46.3/+46.0 mV at ff_1p32V_m40C, with largest steps of 3.18 to 3.50 mV. The gain fitted at code 16 had been inflated by the late switch (10.17 ps/mV at typical with 32 ramp units before, against 9.35 ps/mV now), which had hidden the span. Copies of the extracted deck with 7 units of 8.0 um2 added to each ramp gave -44.4/+43.3 mV and 2.92 mV at ss_1p08V_110C (largest step after code 1), +/-45.0 mV and 2.96 mV at ss_1p08V_m40C, and -42.8/+42.5 mV and 2.83 mV at ff_1p32V_m40C. The ramp capacitor is now 32 units of 3.06 um, then 3.10 um (9.61 um2, about 38.4 of the trim's units), in the places that dummies held before. The larger plates leave gaps of 0.1 um in each ramp row, so the array script closes the metal5 holes between four plates of one net. The first size left ss_1p08V_m40C at 3.004 mV for the largest step, the second one gives the figures below.
@@ -287,7 +287,7 @@ Trim span of 47 mV once the switch closed on time
    The vtc bench on the same commit gave linearity of 0.060, 0.095, 0.050 and 0.060% and gains of 10.26, 10.77, 11.78 and 9.65 ps/mV at the same corners (4.62% at ss_1p08V_110C before). The step spread stays above 2% at ss_1p08V_110C and ff_1p32V_m40C (``trim_steps_even``, third attempt already recorded).
 
 Largest step at code 0 from the bench's order of codes
-   The trim bench ran its warm-up conversion at code 16 and then code 0, so code 0 was the only code measured right after a jump of 16 codes. At ss_1p08V_110C its step was 34.5 ps against 31.5 ps for the next one. The same deck with the warm-up at code 0 gave 31.8 ps, so a jump of 16 codes leaves about 3 ps (0.3 mV) in the next conversion while vref settles. With a static trim every conversion follows one at the same code, so the bench now warms up at code 0, and settles one conversion at code 16 before its two gain points. The trim search must likewise discard the first conversion after each code change.
+   The trim bench ran its warm-up conversion at code 16 and then code 0, so code 0 was the only code measured right after a jump of 16 codes. At ss_1p08V_110C its step was 34.5 ps against 31.5 ps for the next one. The same deck with the warm-up at code 0 gave 31.8 ps, so a jump of 16 codes leaves about 3 ps (0.3 mV) in the next conversion. Which node carries it (vref or a bias line) was not isolated. With a static trim every conversion follows one at the same code, so the bench now warms up at code 0, and settles one conversion at code 16 before its two gain points. The trim search must likewise discard the first conversion after each code change.
 
 Whole channel
 -------------
@@ -352,9 +352,9 @@ Code settled after the next clock edge at ss_1p08V_m40C
    The last column is the review's run. At ss_1p08V_m40C the margin is 0.43 ns against the row's 0.5 ns. The comparator that is being redesigned for a delay of at most 0.5 ns at every corner takes about 0.23 ns off the firing time there, and the row stands on the pending list until it lands. The staircase codes now run from 12 to 50 at typical, 16 to 46 at ss_1p08V_110C, 15 to 47 at ss_1p08V_m40C and 9 to 52 at ff_1p32V_m40C, the zero-input code is 31 at every corner, and the power at typical is 1.154 mW (``chain.power_mw``, 1.135 mW before).
 
 Ramps held off by the comparators' slow clear
-   At ss_1p08V_m40C the comparator's output falls through its 0.3 um pull-down only once its trip node has been restored, about 0.6 ns after rst rises. Copies of the chain bench's deck cut to three conversions (-150 mV, +150 mV and the ramp conversion, not kept) showed firep still at 0.66 V when rst fell 1.41 ns after the clock edge. The ramp switch's gate is the NOR of rst and fire, so the ramps started about 2.25 ns after the edge instead of about 1.8 ns, and core P crossed its input 0.27 ns later than in the vtc bench, whose fire nets lack the channel's 8 fF of estimated wiring. The same fire level at the end of rst also leaves the comparator's hold device close to latching it again. The tdc now pulls its start and stop inputs low through a 1 um NMOS while rst is high (commit 0043297). In those copies core P then fired 0.56 ns earlier at ss_1p08V_m40C, and at ss_1p08V_110C it fired at 5.43 ns against 6.39 ns in the chain bench before. In copies of the vtc bench's deck with the same devices added on the fire nets, the firing times moved by 0.04 ns at tt_1p20V_27C and not at all at ff_1p32V_m40C, and the power rose by 1.3 uW at typical.
+   At ss_1p08V_m40C the comparator's output falls through its 0.3 um pull-down only once its trip node has been restored, about 0.6 ns after rst rises. Copies of the chain bench's deck cut to three conversions (-150 mV, +150 mV and the ramp conversion, not kept) showed firep still at 0.66 V when rst fell 1.41 ns after the clock edge. The ramp switch's gate is the NOR of rst and fire, so the ramps started about 2.25 ns after the edge instead of about 1.8 ns, and core P crossed its input 0.27 ns later than in the vtc bench, whose fire nets lack the channel's 8 fF of estimated wiring. The same fire level at the end of rst also leaves the comparator's hold device close to latching it again. The tdc was made to pull its start and stop inputs low through a 1 um NMOS while rst is high (commit 0043297). That clear was later replaced by xm22 in the comparator itself (commit cabaaeb, see Replica of 24 stages). In those copies core P then fired 0.56 ns earlier at ss_1p08V_m40C, and at ss_1p08V_110C it fired at 5.43 ns against 6.39 ns in the chain bench before. In copies of the vtc bench's deck with the same devices added on the fire nets, the firing times moved by 0.04 ns at tt_1p20V_27C and not at all at ff_1p32V_m40C, and the power rose by 1.3 uW at typical.
 
-   The vtc, trim, comparator and offset benches load the fire nets with the arbiter and a stand-in for the tdc's first inverter, without the clear. Their figures therefore still show the slow clear. In a copy of the vtc bench's deck at commit 0043297 with the clear added, ``vtc.linearity_pct`` fell from 4.62 to 0.09% at ss_1p08V_110C and from 3.36 to 0.05% at ss_1p08V_m40C, and ``vtc.gain_ps_per_mv`` rose from 8.67 to 9.79 and from 9.65 to 10.72 ps/mV.
+   The vtc, trim, comparator and offset benches load the fire nets with the arbiter and a stand-in for the tdc's first inverter, without the tdc's clear, so on commit 0043297 their figures still showed the slow clear. The comparator's own clear (xm22) reaches every bench. In a copy of the vtc bench's deck at commit 0043297 with the clear added, ``vtc.linearity_pct`` fell from 4.62 to 0.09% at ss_1p08V_110C and from 3.36 to 0.05% at ss_1p08V_m40C, and ``vtc.gain_ps_per_mv`` rose from 8.67 to 9.79 and from 9.65 to 10.72 ps/mV.
 
 Larger ramp current, not used
    A larger ramp current would shorten the ramp's travel by the same fraction, so about 20% more current would have been needed for the 0.7 ns at ss_1p08V_m40C before the clear was found. The gain falls by the same fraction, which would take it from 8.7 to about 7.2 ps/mV at ss_1p08V_110C, and ±150 mV already spans only about ±12.4 codes there against the ±13 codes that the corner ENOB budget assumes. The supply power would rise by about 56 uW to about 1.485 mW at typical. These figures are estimated from the bench figures above and were not simulated.
