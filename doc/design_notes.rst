@@ -119,6 +119,9 @@ Comparator figures of the kept circuit
 
    Over the comparator bench's 30 samples the threshold sigma is 3.61 mV for comparator P and 3.94 mV for comparator N. The offset bench over its 10 samples (``signoff sim signoff/intvtc.toml offset --corner tt_1p20V_27C --samples 10 -j 2 --schematic``, same commit) gives untrimmed offsets from -5.61 to +9.07 mV and trimmed offsets from -0.95 to +1.57 mV, and 1.61 mV without mismatch. Both comparators draw 232 uA at typical in the scratch deck. The trim steps of 3.17 to 3.35 mV and the nominal trimmed offset of 1.61 mV exceed the trim and stretch limits on the schematic alone, because the ramp capacitors are sized for the extracted core's ramp wiring, which the schematic lacks. The gain is 8.7 ps/mV at typical for the same reason. The five-device comparator gave the same gain (8.67 ps/mV) and nominal trimmed offset (1.605 mV) there, so neither comes from the comparator.
 
+Threshold sigma of 4.27 mV on the extracted core
+   ``comparator_threshold.threshold_mv`` had a sigma of 4.265 mV for comparator P and 4.45 mV for comparator N over the 30 samples, and the two thresholds were correlated by 0.47, so a large part moved both comparators together. Copies of the bench's sample decks (scratch decks outside the project) split it. With the bias block's mismatch switched off (``mm_ok=0``) the sigma was 2.42 mV and the correlation gone. Runs at typical without mismatch, each with one bias device's gate shifted by its own one-sigma threshold mismatch, moved the threshold by 1.39 mV for the vbt diode (1u by 0.5u), 1.16 mV for its 1.7u copy, 1.02 mV for the Wilson's quarter-current diode, 0.92 mV for the sink diode and 0.75 mV for the Wilson's input device, and by 0.13 mV or less for the rest. The sink diode, the vbc and vbt copies and the vbt diode now have four times the area, with the vbt branch at 10 uA into a 4u diode. The comparator tails run 5 to 12% above their earlier current over the corners, and the bias block draws 7.5 uA more. The sigma is 3.44 mV for comparator P and 3.20 mV for comparator N (``signoff sim signoff/intvtc.toml comparator_threshold --corner tt_1p20V_27C -j 4``, commit 1d30bcf). The Wilson's own devices are left as they are, because their widths set the ramp current's ratio to iref.
+
 Trim divider
 ------------
 
