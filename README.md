@@ -74,7 +74,7 @@ The offset bench over the 10 fixed-seed mismatch samples at tt_1p20V_27C (`signo
 
 The trim bench over the same samples gave largest steps of 2.863 to 2.919 mV and a monotonic trim in all 10.
 
-The comparator's delay (0.5 ns at every corner, 0.35 ns at typical), and the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C are missed and stand on `signoff/pending` with their figures, as do the cases of the crossings run (doc/crossings.rst). vtc_core's own configuration (`signoff/vtc_core.toml`) passes in the CI run of commit f7ae04b, with `vtc_core.area_um2` of 62592 um2 and `vtc_core.wiring_fF` of 2408 fF.
+The comparator's delay (0.5 ns at every corner, 0.35 ns at typical) and the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C are missed and stand on `signoff/pending` with their figures, as do the cases of the crossings run (doc/crossings.rst). vtc_core's own configuration (`signoff/vtc_core.toml`) passes in the CI run of commit f7ae04b, with `vtc_core.area_um2` of 62592 um2 and `vtc_core.wiring_fF` of 2408 fF.
 
 The run of the first table printed these figures for the design review's findings:
 
