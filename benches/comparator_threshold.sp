@@ -1,6 +1,8 @@
 comparator threshold at zero input on the core's own ramps
 .include cells/vtc_core.spice
-.options klu
+* trapezoidal steps of at most 20 ps with the chain bench's tolerances give the thresholds of gear
+* steps of 10 ps within 0.05 mV (doc/design_notes.rst, bench CPU time)
+.options klu method=trap reltol=1e-3 trtol=2.1
 
 .param vcm = 0.25
 
@@ -60,7 +62,7 @@ xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
 
 .control
 * the run ends about 3 ns after both comparators fire in the zero-input conversion
-tran 10p 28n
+tran 20p 28n
 let half = v(vdd)[0]/2
 
 * each comparator's ramp at firing less its input

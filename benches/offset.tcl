@@ -59,7 +59,9 @@ proc convert {name header code mode inputs} {
     set deck "offset search step $name
 .include $header
 .include $::env(SIGNOFF_NETLIST)
-.options klu
+* trapezoidal steps of at most 30 ps, with the chain bench's tolerances, find the same codes and
+* offsets within 0.02 mV of gear steps of 10 ps in under half the CPU time (doc/design_notes.rst, bench CPU time)
+.options klu method=trap reltol=1e-3 trtol=2.1
 
 vdd vdd 0 $vdd
 iref iref 0 dc 10u
@@ -95,7 +97,7 @@ xloadn_p loadn firen vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 .save v(firep) v(firen) v(pfirst)
 .control
-tran 10p ${stop}n
+tran 30p ${stop}n
 echo \"# conversion dt_ps pfirst_v\" > $name.dat
 let conversion = 1
 while conversion <= $conversions

@@ -1,6 +1,8 @@
 trim shift of the offset over the 32 codes
 .include cells/vtc_core.spice
-.options klu
+* trapezoidal steps of at most 20 ps with the chain bench's tolerances take about half the CPU time of
+* gear steps of 10 ps, with the same figures within 0.05 mV (doc/design_notes.rst, bench CPU time)
+.options klu method=trap reltol=1e-3 trtol=2.1
 
 .param vcm = 0.25
 
@@ -87,7 +89,7 @@ xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
 .save v(vdd) v(firep) v(firen)
 
 .control
-tran 10p 361n
+tran 20p 361n
 let half = v(vdd)[0]/2
 
 * firing times, conversions 1 to 35 after the warm-up; 33 only settles at code 16

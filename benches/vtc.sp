@@ -1,6 +1,8 @@
 vtc transfer of both ramp cores over +-150 mV
 .include cells/vtc_core.spice
-.options klu
+* trapezoidal steps of at most 20 ps with the chain bench's tolerances give the linearity and gain
+* of gear steps of 10 ps in about half the CPU time (doc/design_notes.rst, bench CPU time)
+.options klu method=trap reltol=1e-3 trtol=2.1
 
 .param vcm = 0.25
 
@@ -79,7 +81,7 @@ xlineload 0 vbl 0 0 sg13_lv_nmos w=100u l=0.13u ng=50
 .save v(vdd) v(firep) v(firen)
 
 .control
-tran 10p 141n
+tran 20p 141n
 let half = v(vdd)[0]/2
 
 * firing times, one conversion a period after the warm-up

@@ -510,5 +510,34 @@ Bench CPU time
 
    Larger steps were tried and dropped, since the linearity and the trim step spread move with the step size. On the same copies, a step cap of 20 ps took the vtc deck from 205 s to 143 s, but moved ``vtc.linearity_pct`` to 0.6693, and a cap of 12.5 ps moved it to 0.6628. On the trim deck, caps of 15 and 20 ps moved ``trim.step_spread_pct`` to 1.7955 and 1.8481, and trapezoidal steps at reltol 1e-3 with a 20 ps cap halved the time but moved it to 1.9275. The estimate after the change is about 315 CPU minutes, of which trim takes 129, offset 93, chain 43, comparator 26 and vtc 25.
 
+   The CI run of the previous hand-in took 49 minutes (2944 s) on eight cores, against the aim of 45, with trim and offset the largest shares. The trim, vtc, offset and threshold decks now take the chain bench's integration: trapezoidal steps with reltol 1e-3 and trtol 2.1, capped at 20 ps (30 ps in the offset bench's search decks). Both versions ran side by side on commit 68181ba with its uncommitted bench changes, one ``signoff sim signoff/intvtc.toml trim offset vtc comparator_threshold --corner tt_1p20V_27C,ss_1p08V_110C --samples 0 -j 4`` each, with the eight runs sharing the cores. The wall time of each run fell from 413 to 222 s (trim, tt_1p20V_27C), 395 to 211 s (trim, ss_1p08V_110C), 302 to 135 s and 464 to 211 s (offset), 169 to 87 s and 163 to 85 s (vtc) and 33 to 21 s and 31 to 19 s (threshold), and the user CPU of the whole run from 1971 to 990 s. The figures moved by at most:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt_1p20V_27C, gear 10 ps / trapezoidal
+        - ss_1p08V_110C, gear 10 ps / trapezoidal
+      * - ``trim.low_mv``, ``trim.high_mv``
+        - -43.007 / -42.995, 42.630 / 42.589
+        - -43.254 / -43.222, 42.567 / 42.560
+      * - ``trim.step_mv``
+        - 2.8569 / 2.8642
+        - 2.8908 / 2.9128
+      * - ``trim.step_spread_pct``
+        - 1.7457 / 1.8299
+        - 3.0828 / 2.9829
+      * - ``vtc.linearity_pct``, ``vtc.gain_ps_per_mv``
+        - 0.0584 / 0.0582, 10.265 / 10.264
+        - 0.0858 / 0.0889, 10.806 / 10.806
+      * - ``offset.trim_code``, ``offset.trimmed_mv``
+        - 17 / 17, -1.3533 / -1.3540
+        - 17 / 17, -1.5025 / -1.5164
+      * - ``comparator.threshold_mv`` (P, N)
+        - 90.233 / 90.192, 89.762 / 89.726
+        - 97.022 / 97.020, 96.472 / 96.469
+
+   The trim deck's per-code time differences agreed within 0.3 ps at tt_1p20V_27C and within 0.7 ps at ss_1p08V_110C (code 30). The offset bench over mismatch samples 1 to 3 at tt_1p20V_27C (``--samples 3 -j 3``, both versions side by side) found the same codes (18, 18, 19), with trimmed offsets within 0.016 mV and untrimmed offsets within 0.01 mV, in 150 to 159 s a run against 318 to 355 s. A trapezoidal trim deck capped at 10 ps took as long as gear at 10 ps (412 s a run) and gave a step of 2.8989 mV and a spread of 3.19% at ss_1p08V_110C, so the step spread carries about 0.1 point of the integration method itself at any step, which is why it moved in the runs above; the 20 ps deck's shifts are within that. The step spread row stays missed at ss_1p08V_110C either way (2.98 to 3.19%), and the earlier decision against this deck, on a 0.05-point move of the spread, is taken back for that reason.
+
 Trimmed offset of one mismatch sample at 12.5 mV
    The offset bench over the 10 fixed-seed samples at tt_1p20V_27C gave untrimmed offsets from -11.8 to +53.8 mV, against a sigma of 4 mV in the plan. Sample 3 lies beyond the trim span, so its search ends at code 31 and 12.5 mV remains (``offset.trimmed_mv``). A copy of that sample's code-16 deck from the offset bench, with the ramps saved and run at zero input (2026-12-21, 21:00 UTC), showed comparator P firing 259 ps after its ramp crossed its input and comparator N 845 ps after, while the two ramp slopes agreed within 1%. The comparator's delay, set by a slow first stage into a second stage of near-minimum devices, is therefore what mismatch moves. An earlier comparator, with a stronger latch and before its second stage was cut for power, kept all 10 samples between -1.1 and 1.7 mV after trim. The fix is a decision time that mismatch cannot stretch (a regenerative latch that fires a fixed time after the crossing, or larger second-stage devices). This was the first recorded attempt at the row. The second, the poly-loaded comparator described under Comparator, holds all ten samples within 1.2 mV after trim (``signoff sim signoff/intvtc.toml offset --samples 10`` on commit dd0095c), and the row is met.
