@@ -17,8 +17,8 @@ set capacitor_apart 5.6
 set capacitor_columns 16
 # ramp capacitor units a side, as in cells/vtc_core.spice
 set capacitor_ramp 32
-# ramp unit side, 9.61 um2, so that the 32 ramp units make about 38.4 trim units
-set capacitor_ramp_unit 3.1
+# ramp unit side, 9.36 um2, so that the 32 ramp units make about 37.4 trim units
+set capacitor_ramp_unit 3.06
 set capacitor_rows {n ramp n trim p trim p ramp p ramp p trim n trim n ramp}
 
 # lower trim row of each side, from the side's exit inwards; the half unit takes the unit's
