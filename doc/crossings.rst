@@ -147,3 +147,39 @@ Results
 The trim's span follows the MIM corner, because the ramp node's wiring does not scale with it: with the smallest capacitors (bcs) the wiring is a larger part of the ramp's total and every lift is smaller. At ff_1p08V_110C the span of -41.26/+40.25 mV still meets the specification's 40 mV, but not the project's own margin rows of 41.5 mV (``trim_low_margin``, ``trim_high_margin``), and the step spread is 4.58% there and 4.86% at ss_1p08V_110C_bcs against the 2% of ``trim_steps_even``, which already misses at ss_1p08V_110C. The comparator's delay misses its own 0.5 ns row at every crossing, as at every corner. These cases are on ``signoff/pending`` under ``crossings``, since CI runs no crossing corner.
 
 At ff_1p32V_m40C_wcs the fast line (62.5 ps a stage) meets the slow ramp of the largest capacitors (11.20 ps/mV), and the tdc bench's input of -1.5 ns reaches code 0. With the zero-input code at 23, -140 mV (about -1.57 ns there) would need 25 codes below it, so the chain's lowest staircase level would sit at the low end of the line and miss ``staircase_off_low_end``. The chain bench itself was not run at the crossings. The 24-stage replica that holds the sampling deadline at ss_1p08V_m40C moved the zero-input code down by two, and a faster ramp would take back both, which is the next step (see Replica of 24 stages in doc/design_notes.rst).
+
+Trim bench again on commit de5c441
+----------------------------------
+
+The bias chain (commit 1d30bcf) and the ramp capacitor's units (3.06 um, commit 77a65af) changed after the run above, so the trim bench alone was run again on the circuits of commit de5c441 with ``tclsh crossings/run.tcl -benches "trim" -jobs 4`` (2026-12-23). The script ended with an error naming trim, whose own rows miss. The other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_1p08V_110C
+     - ss_1p08V_m40C_bcs
+     - ss_1p08V_110C_bcs
+     - ff_1p32V_m40C_wcs
+   * - ``trim.low_mv`` / ``trim.high_mv``
+     - -41.17 / 40.14
+     - -43.11 / 43.09
+     - -41.93 / 40.85
+     - -43.92 / 43.42
+   * - ``trim.step_mv``
+     - 2.761
+     - 2.864
+     - 2.830
+     - 2.942
+   * - ``trim.step_spread_pct``
+     - 4.76
+     - 0.54
+     - 5.06
+     - 2.08
+   * - ``trim.monotonic``
+     - 1
+     - 1
+     - 1
+     - 1
+
+The specification's 40 mV still holds at every crossing, with 0.14 mV left at the top of the span at ff_1p08V_110C. The project's 41.5 mV margin rows miss at ff_1p08V_110C at both ends and at ss_1p08V_110C_bcs at the top, and the step spread misses at three of the four crossings. The top end lost about 0.1 mV at ff_1p08V_110C against the run above even though the span grew by about 1% at the locked corners: the hot crossings carry the most top-code compression, 4.8 to 5.1% against 4.6 to 4.9% in the run above (the bias chain, the ramp units and the trim deck's integration all changed in between, and they were not separated). These cases stay on ``signoff/pending`` under ``crossings``.

@@ -120,8 +120,8 @@ The first cut was read again after it had landed, from its netlists and from run
    * - C3
      - Trim steps fell from 28.8 ps at the bottom code to 27.3 ps at the top, and the top of the span kept only 1.6 mV of margin at typical.
      - moderate (trim range)
-     - Mended at the cause, with the steps within 2% of each other and at least 1.5 mV of margin at both ends of the span at every corner and crossing.
-     - own trim rows at every corner; crossings run
+     - Two causes were found in the ramps (vref recovering from the plates' charge, and vbc lifted by the cascode drains) and decoupled, which took the schematic's spread from 3.21% to 1.58%; the ramp units were then sized on the extraction for the span. On the extracted core the top codes are still compressed by 2.95% at ss_1p08V_110C and 2.52% at ff_1p32V_m40C (CI run of commit 77a65af), so trim_steps_even stays on the pending list after three recorded attempts. The 1.5 mV margin holds at both ends at the four corners and misses at ff_1p08V_110C and ss_1p08V_110C_bcs, which are listed under crossings.
+     - own rows trim_steps_even, trim_low_margin and trim_high_margin at every corner; crossings run (doc/crossings.rst)
    * - C4
      - The clock reached clk straight from an ideal source in every bench.
      - minor

@@ -82,30 +82,29 @@ The two ramp source devices (116 fingers of 5 um by 0.3 um each) are drawn as tw
 Results
 -------
 
-Figures from ``signoff run signoff/vtc_core.toml -j 2`` at commit 27e3c10, which gave SIGNOFF PASS (drc, lvs, pex, the linearity row and the layout fault):
+Figures from ``signoff run signoff/vtc_core.toml`` in the clean-clone CI run of commit 77a65af (2026-12-23), which gave SIGNOFF PASS (drc, lvs, pex, the linearity row and the layout fault):
 
 ====================  =============  =============  =============  =============
 figure                tt_1p20V_27C   ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ====================  =============  =============  =============  =============
-vtc.linearity_pct     0.3021         1.0942         0.9674         0.2665
-vtc.gain_ps_per_mv    9.755          10.44          11.48          9.113
+vtc.linearity_pct     0.0597         0.0883         0.0465         0.0592
+vtc.gain_ps_per_mv    10.16          10.69          11.65          9.533
 ====================  =============  =============  =============  =============
 
-The same run gave ``vtc_core.area_um2`` = 66449 and ``vtc_core.wiring_fF`` = 2357 (in ``report.json``). The area is over twice the plan's 0.03 mm², because every device carries its own ring and the plate switches stand in long rows.
+The same run gave ``vtc_core.area_um2`` = 62592 and ``vtc_core.wiring_fF`` = 2408 (in ``report.json``). The area is about twice the plan's 0.03 mm², because every device carries its own ring and the plate switches stand in long rows.
 
-The trim bench on the extracted core (``signoff sim signoff/intvtc.toml trim --corner C --samples 0 -j 1`` at commit 27e3c10) gave:
+The trim bench on the extracted core, in the same CI run (``signoff run signoff/intvtc.toml``), gave:
 
 ======================  =============  =============  =============  =============
 figure                  tt_1p20V_27C   ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ======================  =============  =============  =============  =============
-trim.low_mv             -44.16         -35.87         -38.77         -44.15
-trim.high_mv            42.81          28.55          31.99          43.27
-trim.step_mv            2.954          8.309          8.117          2.944
-trim.step_spread_pct    3.978          5.099          3.461          3.250
-trim.monotonic          1              0              0              1
-fit_gain_ps_per_mv      9.910          12.17          13.02          9.195
+trim.low_mv             -43.44         -43.70         -44.76         -42.40
+trim.high_mv            43.06          43.01          44.76          41.79
+trim.step_mv            2.884          2.900          2.979          2.832
+trim.step_spread_pct    1.808          2.952          0.126          2.523
+trim.monotonic          1              1              1              1
 ======================  =============  =============  =============  =============
 
-At the slow corners the steps between codes 15 and 19 jump by about 50 ps, where the two comparators fire within about 50 ps of each other, and the spread is near twice its 2% row at every corner. Both are described in ``doc/design_notes.rst`` (drawn core) and stay open.
+The step spread misses its 2% row at ss_1p08V_110C and ff_1p32V_m40C and stands on ``signoff/pending``; its three attempts are in ``doc/design_notes.rst`` (trim divider and drawn core). An earlier extraction (commit 27e3c10) had steps that jumped by about 50 ps between codes 15 and 19 at the slow corners, where the two comparators fire within about 50 ps of each other; that came from the comparator's slow clear and was mended with it.
 
 The layout fault (``tests/faults/trim_unit_on_wrong_plate.patch``) joins one unit of core n's 16-unit group to the 8-unit plate, and lvs refuses it.

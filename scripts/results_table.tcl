@@ -1,4 +1,5 @@
 # Prints the README's results table, one line per row and corner, with a column for each view.
+# The status is the extracted view's; where the schematic differs, it is named too.
 #
 #   tclsh scripts/results_table.tcl SCHEMATIC.csv EXTRACTED.csv
 #
@@ -137,7 +138,7 @@ set order {}
 set schematic [read_values $schematic_path order]
 set extracted [read_values $extracted_path order]
 
-puts "| row | limit | unit | where | schematic | extracted | status |"
+puts "| row | limit | unit | where | schematic | extracted | status (extracted) |"
 puts "|---|---|---|---|---|---|---|"
 foreach row $order {
     if {![dict exists $limits $row]} {
@@ -154,10 +155,14 @@ foreach row $order {
     }
     foreach where $places {
         set verdict [status $limit $extracted $row $where]
+        set on_schematic [status $limit $schematic $row $where]
         if {$verdict eq "missed" && [dict get $limit stretch]} {
             set verdict "missed (stretch, gates nothing)"
         } elseif {$verdict eq "missed" && $row in $pending} {
             set verdict "missed, on signoff/pending"
+        }
+        if {$on_schematic ne [lindex [split $verdict ,] 0] && $on_schematic ne "not run"} {
+            set verdict "$verdict; $on_schematic on the schematic"
         }
         puts [format "| %s | %s | %s | %s | %s | %s | %s |" $row [limit_text $limit] [dict get $::units $row] \
             $where [cell $schematic $row $where] [cell $extracted $row $where] \

@@ -19,81 +19,131 @@ Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ram
 
 ## Results
 
-Figures are from transistor-level schematics with estimated wire loads, simulated by `signoff run signoff/intvtc.toml` in the CI run of commit e92657e on 2026-12-21 (verdict SIGNOFF OPEN). These figures are from before the core was drawn; the figures of the extracted core follow the table.
+Each row of the specification and of the project's own configuration is given in two views, each from its own run of the same circuits:
 
-| row | limit | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C | status |
+- **extracted**: vtc_core drawn (`make layout`, `layout/`, doc/vtc_core.rst) and simulated from its C-only extraction in every bench that uses it (vtc, comparator, comparator_threshold, trim, offset, chain), with the other blocks from their schematics. From `signoff run signoff/intvtc.toml` in the clean-clone CI run of commit 77a65af on 2026-12-23 (`HOME=$(mktemp -d) CI=true bash .ci/run`); its spec check was OPEN, with every failed row on `signoff/pending`. That run failed only because the trim fault's patch no longer applied to the new ramp capacitor lines, which commit de5c441 mends without touching a circuit.
+- **schematic**: every block from its schematic, with no wiring on the core's nets. From `signoff sim signoff/intvtc.toml bias vtc comparator comparator_threshold trim offset chain --schematic -j 8` on commit de5c441, the same circuits.
+
+The table is printed by `tclsh scripts/results_table.tcl SCHEMATIC/values.csv EXTRACTED/values.csv` from the `spec/values.csv` that each run left. Its status is the extracted view's, which is the one the specification judges; where the schematic differs, the status says so. `signoff` prints each row as "on the schematic" since the benches also hold blocks that are not drawn (bias, input mux, clock generator, arbiter and the tdc's cells, which its notes name).
+
+| row | limit | unit | where | schematic | extracted | status (extracted) |
 |---|---|---|---|---|---|---|
-| converts_typical (chain.monotonic) | 1 | 1 | | | | met |
-| staircase_increasing (chain.monotonic) | 1 | 1 | 1 | 1 | 1 | met |
-| staircase_off_low_end (chain.code_low) | at least 1 | 14 | 18 | 17 | 11 | met |
-| staircase_off_high_end (chain.code_high) | at most 62 | 49 | 46 | 44 | 52 | met |
-| power (chain.power_mw) | at most 1.5 mW | 1.135 | | | | met |
-| linearity (vtc.linearity_pct) | at most 3% | 0.153 | 0.125 | 0.253 | 0.203 | met |
-| gain (vtc.gain_ps_per_mv) | 7 to 13 ps/mV | 10.21 | 11.09 | 12.09 | 9.43 | met |
-| trim_reaches_low (trim.low_mv) | at most -40 mV | -42.45 | -42.69 | -42.30 | -41.92 | met |
-| trim_reaches_high (trim.high_mv) | at least 40 mV | 41.59 | 41.65 | 41.51 | 41.15 | met |
-| trim_step (trim.step_mv) | at most 3 mV | 2.81 | 2.87 | 2.89 | 2.75 | met |
-| trim_monotonic (trim.monotonic) | 1 | 1 | 1 | 1 | 1 | met |
-| offset_trimmed (offset.trimmed_mv) | ±3 mV | 1.39 | -1.32 | -1.29 | -1.31 | met |
-| offset_trimmed_mismatch (offset.trimmed_mv) | ±3 mV, 10 samples | -1.82 to 12.54 | | | | pending (sample 3) |
-| offset_trimmed_stretch (offset.trimmed_mv) | ±1.5 mV, stretch | 1.39 | -1.32 | -1.29 | -1.31 | met |
-| bias_stability (bias.overshoot_pct) | at most 10% | 0.123 | 0.103 | 0.146 | 0.133 | met |
-| enob_typical, enob_corners, enob_stretch (model.enob_bits) | 4.8, 3.8, 5.5 bits | | | | | pending (no model) |
-| model_gain_agreement (model.gain_error_pct) | at most 5% | | | | | pending (no model) |
-| fsm_bench, fsm_reset | 0 | | | | | pending (no logic) |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routed | slack at least 0, no violation | | | | | pending (no logic) |
+| converts_typical | at least 1 |  | tt_1p20V_27C | 1 | 1 | met |
+| staircase_increasing | at least 1 |  | tt_1p20V_27C | 1 | 1 | met |
+| staircase_increasing | at least 1 |  | ss_1p08V_110C | 1 | 1 | met |
+| staircase_increasing | at least 1 |  | ss_1p08V_m40C | 1 | 1 | met |
+| staircase_increasing | at least 1 |  | ff_1p32V_m40C | 1 | 1 | met |
+| staircase_off_low_end | at least 1 |  | tt_1p20V_27C | 7 | 5 | met |
+| staircase_off_low_end | at least 1 |  | ss_1p08V_110C | 11 | 9 | met |
+| staircase_off_low_end | at least 1 |  | ss_1p08V_m40C | 10 | 8 | met |
+| staircase_off_low_end | at least 1 |  | ff_1p32V_m40C | 4 | 2 | met |
+| staircase_off_high_end | at most 62 |  | tt_1p20V_27C | 41 | 42 | met |
+| staircase_off_high_end | at most 62 |  | ss_1p08V_110C | 37 | 38 | met |
+| staircase_off_high_end | at most 62 |  | ss_1p08V_m40C | 38 | 39 | met |
+| staircase_off_high_end | at most 62 |  | ff_1p32V_m40C | 43 | 44 | met |
+| power | at most 1.5 | mW | tt_1p20V_27C | 1.357 | 1.445 | met |
+| linearity | at most 3 | % | tt_1p20V_27C | 0.0367 | 0.0597 | met |
+| linearity | at most 3 | % | ss_1p08V_110C | 0.0916 | 0.0883 | met |
+| linearity | at most 3 | % | ss_1p08V_m40C | 0.0393 | 0.0465 | met |
+| linearity | at most 3 | % | ff_1p32V_m40C | 0.0477 | 0.0592 | met |
+| gain | at least 7, at most 13 | ps/mV | tt_1p20V_27C | 9.109 | 10.16 | met |
+| gain | at least 7, at most 13 | ps/mV | ss_1p08V_110C | 9.663 | 10.69 | met |
+| gain | at least 7, at most 13 | ps/mV | ss_1p08V_m40C | 10.5 | 11.65 | met |
+| gain | at least 7, at most 13 | ps/mV | ff_1p32V_m40C | 8.499 | 9.533 | met |
+| trim_reaches_low | at most -40 | mV | tt_1p20V_27C | -46.87 | -43.44 | met |
+| trim_reaches_low | at most -40 | mV | ss_1p08V_110C | -47.63 | -43.7 | met |
+| trim_reaches_low | at most -40 | mV | ss_1p08V_m40C | -48.17 | -44.76 | met |
+| trim_reaches_low | at most -40 | mV | ff_1p32V_m40C | -45.88 | -42.4 | met |
+| trim_reaches_high | at least 40 | mV | tt_1p20V_27C | 46.71 | 43.06 | met |
+| trim_reaches_high | at least 40 | mV | ss_1p08V_110C | 47.16 | 43.01 | met |
+| trim_reaches_high | at least 40 | mV | ss_1p08V_m40C | 48.36 | 44.76 | met |
+| trim_reaches_high | at least 40 | mV | ff_1p32V_m40C | 45.58 | 41.78 | met |
+| trim_step | at most 3 | mV | tt_1p20V_27C | 3.099 | 2.884 | met; missed on the schematic |
+| trim_step | at most 3 | mV | ss_1p08V_110C | 3.132 | 2.9 | met; missed on the schematic |
+| trim_step | at most 3 | mV | ss_1p08V_m40C | 3.205 | 2.979 | met; missed on the schematic |
+| trim_step | at most 3 | mV | ff_1p32V_m40C | 3.016 | 2.832 | met; missed on the schematic |
+| trim_monotonic | at least 1 |  | tt_1p20V_27C | 1 | 1 | met |
+| trim_monotonic | at least 1 |  | ss_1p08V_110C | 1 | 1 | met |
+| trim_monotonic | at least 1 |  | ss_1p08V_m40C | 1 | 1 | met |
+| trim_monotonic | at least 1 |  | ff_1p32V_m40C | 1 | 1 | met |
+| offset_trimmed | at least -3, at most 3 | mV | tt_1p20V_27C | 1.534 | -1.389 | met |
+| offset_trimmed | at least -3, at most 3 | mV | ss_1p08V_110C | -1.464 | 1.302 | met |
+| offset_trimmed | at least -3, at most 3 | mV | ss_1p08V_m40C | -1.474 | 1.276 | met |
+| offset_trimmed | at least -3, at most 3 | mV | ff_1p32V_m40C | 1.504 | -1.181 | met |
+| offset_trimmed_mismatch | at least -3, at most 3 | mV | tt_1p20V_27C samples | -1.133 to 1.677 (10) | -1.216 to 1.349 (10) | met |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 (stretch) | mV | tt_1p20V_27C | 1.534 | -1.389 | met; missed on the schematic |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 (stretch) | mV | ss_1p08V_110C | -1.464 | 1.302 | met |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 (stretch) | mV | ss_1p08V_m40C | -1.474 | 1.276 | met |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 (stretch) | mV | ff_1p32V_m40C | 1.504 | -1.181 | met; missed on the schematic |
+| bias_stability | at most 10 | % | tt_1p20V_27C | 0.1115 | 0.1115 | met |
+| bias_stability | at most 10 | % | ss_1p08V_110C | 0.4966 | 0.4966 | met |
+| bias_stability | at most 10 | % | ss_1p08V_m40C | 0.1547 | 0.1547 | met |
+| bias_stability | at most 10 | % | ff_1p32V_m40C | 0.1494 | 0.1494 | met |
+| trim_steps_even | at most 2 | % | tt_1p20V_27C | 0.6965 | 1.808 | met |
+| trim_steps_even | at most 2 | % | ss_1p08V_110C | 1.562 | 2.952 | missed, on signoff/pending; met on the schematic |
+| trim_steps_even | at most 2 | % | ss_1p08V_m40C | 0.5324 | 0.1259 | met |
+| trim_steps_even | at most 2 | % | ff_1p32V_m40C | 1.034 | 2.522 | missed, on signoff/pending; met on the schematic |
+| trim_low_margin | at most -41.5 | mV | tt_1p20V_27C | -46.87 | -43.44 | met |
+| trim_low_margin | at most -41.5 | mV | ss_1p08V_110C | -47.63 | -43.7 | met |
+| trim_low_margin | at most -41.5 | mV | ss_1p08V_m40C | -48.17 | -44.76 | met |
+| trim_low_margin | at most -41.5 | mV | ff_1p32V_m40C | -45.88 | -42.4 | met |
+| trim_high_margin | at least 41.5 | mV | tt_1p20V_27C | 46.71 | 43.06 | met |
+| trim_high_margin | at least 41.5 | mV | ss_1p08V_110C | 47.16 | 43.01 | met |
+| trim_high_margin | at least 41.5 | mV | ss_1p08V_m40C | 48.36 | 44.76 | met |
+| trim_high_margin | at least 41.5 | mV | ff_1p32V_m40C | 45.58 | 41.78 | met |
+| trim_step_mismatch | at most 3 | mV | tt_1p20V_27C samples | 3.083 to 3.141 (10) | 2.862 to 2.921 (10) | met; missed on the schematic |
+| trim_monotonic_mismatch | at least 1 |  | tt_1p20V_27C samples | 1 to 1 (10) | 1 to 1 (10) | met |
+| settle_margin | at least 0.5 | ns | tt_1p20V_27C | 3.152 | 2.691 | met |
+| settle_margin | at least 0.5 | ns | ss_1p08V_110C | 1.865 | 1.088 | met |
+| settle_margin | at least 0.5 | ns | ss_1p08V_m40C | 1.451 | 0.6128 | met |
+| settle_margin | at least 0.5 | ns | ff_1p32V_m40C | 4.329 | 3.711 | met |
+| comparator_delay | at most 0.5 | ns | tt_1p20V_27C | 0.6759 | 0.9346 | missed, on signoff/pending |
+| comparator_delay | at most 0.5 | ns | ss_1p08V_110C | 0.7591 | 1.063 | missed, on signoff/pending |
+| comparator_delay | at most 0.5 | ns | ss_1p08V_m40C | 0.7968 | 1.108 | missed, on signoff/pending |
+| comparator_delay | at most 0.5 | ns | ff_1p32V_m40C | 0.586 | 0.7966 | missed, on signoff/pending |
+| comparator_delay_typical | at most 0.35 | ns | tt_1p20V_27C | 0.6759 | 0.9346 | missed, on signoff/pending |
+| comparator_threshold_sigma | sigma at most 4 | mV | tt_1p20V_27C sigma of 30 samples | 3.142 | 3.548 | met |
 
-### Extracted core
+The schematic carries none of the core's wiring (vtc_core.wiring_fF is 2408 fF in the extraction), so its ramp node is smaller, its trim steps are 7 to 8% larger and trim_step misses there; the ramp capacitor was sized on the extraction (doc/design_notes.rst, Trim divider). The extraction adds 0.21 to 0.31 ns to the comparator's delay.
 
-vtc_core is drawn (`make layout`, `layout/`, doc/vtc_core.rst) and simulated from its extraction in every bench that uses it. `signoff sim signoff/intvtc.toml BENCH --samples 0` printed the figures below, the comparator, trim, vtc and offset benches on the circuits of commit 8fca043 and the chain bench on those of commit 60f6571, which differ only in the tdc.
+The same runs printed these figures, which carry no row of their own (extracted / schematic):
 
 | figure | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|
-| vtc.linearity_pct | 0.060 | 0.095 | 0.050 | 0.060 |
-| vtc.gain_ps_per_mv | 10.26 | 10.77 | 11.78 | 9.65 |
-| comparator.delay_ns | 0.983 | 1.113 | 1.141 | 0.845 |
-| trim.low_mv / trim.high_mv | -43.21 / 42.87 | -43.47 / 42.80 | -44.31 / 44.33 | -42.17 / 41.63 |
-| trim.step_mv | 2.873 | 2.920 | 2.968 | 2.820 |
-| trim.step_spread_pct | 1.63 | 3.08 | 0.22 | 2.22 |
-| trim.monotonic | 1 | 1 | 1 | 1 |
-| offset.untrimmed_mv | 2.82 | 2.69 | 2.71 | 2.92 |
-| offset.trim_code | 17 | 17 | 16 | 17 |
-| offset.trimmed_mv | -1.34 | -1.48 | 1.28 | -1.12 |
-| chain codes from -140 to +140 mV | 4 8 11 15 18 22 25 29 32 35 39 42 | 9 12 15 17 20 22 25 28 30 33 35 38 | 8 11 14 17 19 22 25 28 31 34 36 39 | 2 5 9 13 17 21 25 29 33 37 41 45 |
-| chain.code_zero | 23 | 24 | 24 | 23 |
-| chain.settle_margin_ns | 2.57 | 0.84 | 0.56 | 3.59 |
-| chain.power_mw | 1.408 | | | |
+| chain codes from -140 to +140 mV, extracted | 5 8 11 15 18 22 25 28 32 35 39 42 | 9 12 15 17 20 22 25 28 30 33 35 38 | 8 11 14 17 19 22 25 28 31 33 36 39 | 2 6 9 13 17 21 25 29 33 37 41 44 |
+| chain codes from -140 to +140 mV, schematic | 7 10 13 16 19 22 25 28 31 34 38 41 | 11 13 16 18 20 23 25 27 30 32 34 37 | 10 13 15 18 20 23 25 28 30 33 35 38 | 4 8 11 15 18 22 25 29 32 36 39 43 |
+| chain `first` of the 12 levels (1: core P first), both views | 111111000000 | 111111000000 | 111111000000 | 111111000000 |
+| chain.first_errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| chain.code_zero | 23 / 24 | 24 / 24 | 24 / 24 | 23 / 24 |
+| chain.power_mw | 1.445 / 1.357 | 1.132 / 1.075 | 1.065 / 1.009 | 1.795 / 1.689 |
+| offset.untrimmed_mv | 2.79 / 0.02 | 2.66 / 0.02 | 2.70 / 0.04 | 2.90 / 0.02 |
+| offset.trim_code | 17 / 15 | 16 / 16 | 16 / 16 | 17 / 15 |
+| offset.drift_mv (code found at 27 C) | -1.39 / 1.53 | 1.29 / -1.49 | 1.27 / -1.50 | -1.16 / -1.44 |
+| comparator.threshold_mv (P) | 91.1 / 73.2 | 98.1 / 76.7 | 94.5 / 75.4 | 82.4 / 67.7 |
+| bias.iref_pin_v | 0.543 | 0.481 | 0.227 | 0.657 |
+| bias.ramp_sag_pct | 0.141 | 0.146 | 0.302 | 0.165 |
 
-The offset bench over the 10 fixed-seed mismatch samples at tt_1p20V_27C (`signoff sim signoff/intvtc.toml offset --corner tt_1p20V_27C --samples 10`, circuits of commit 60f6571) gave these offsets:
+The power row is set at tt_1p20V_27C alone; the other corners are given for the datasheet. The extracted core's untrimmed offset of about 2.8 mV comes with the extraction's wiring, since the schematic gives 0.02 to 0.04 mV, and the trim takes it out like any other.
+
+The offset bench over the 10 fixed-seed mismatch samples at tt_1p20V_27C (offset_trimmed_mismatch) gave, on the extracted core in the CI run of commit 77a65af:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset.untrimmed_mv | 7.98 | 6.64 | 9.41 | 8.33 | 2.25 | 4.53 | -1.64 | -1.06 | 4.68 | -5.46 |
-| offset.trim_code | 18 | 18 | 19 | 19 | 16 | 17 | 15 | 15 | 17 | 14 |
-| offset.trimmed_mv | 0.99 | -0.27 | -0.32 | -1.34 | 0.87 | 0.35 | -0.28 | 0.30 | 0.47 | -1.34 |
+| offset.untrimmed_mv | -0.30 | 1.05 | 4.21 | 7.15 | 0.22 | 7.99 | -2.06 | 2.71 | 6.94 | 7.18 |
+| offset.trim_code | 15 | 16 | 17 | 18 | 16 | 18 | 15 | 16 | 18 | 18 |
+| offset.trimmed_mv | 1.10 | -0.30 | 0.02 | 0.20 | -1.22 | 0.98 | -0.67 | 1.35 | 0.03 | 0.24 |
 
-The trim bench over the same samples gave largest steps of 2.863 to 2.919 mV and a monotonic trim in all 10.
+and on the schematic:
 
-The comparator's delay (0.5 ns at every corner, 0.35 ns at typical) and the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C are missed and stand on `signoff/pending` with their figures, as do the cases of the crossings run (doc/crossings.rst). vtc_core's own configuration (`signoff/vtc_core.toml`) passes in the CI run of commit f7ae04b, with `vtc_core.area_um2` of 62592 um2 and `vtc_core.wiring_fF` of 2408 fF.
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| offset.untrimmed_mv | 6.20 | 6.23 | -4.16 | 0.39 | 4.38 | -0.16 | -4.45 | -4.56 | 3.63 | 4.39 |
+| offset.trim_code | 17 | 17 | 14 | 16 | 17 | 15 | 14 | 14 | 17 | 17 |
+| offset.trimmed_mv | 1.68 | 1.66 | 0.39 | -1.13 | -0.13 | 1.31 | 0.05 | -0.07 | -0.85 | -0.23 |
 
-The run of the first table printed these figures for the design review's findings:
+The comparator's delay (0.5 ns at every corner, 0.35 ns at typical) and the trim's step spread at ss_1p08V_110C and ff_1p32V_m40C are missed after three recorded attempts each and stand on `signoff/pending` with their figures, as do the cases of the crossings run (doc/crossings.rst). vtc_core's own configuration (`signoff/vtc_core.toml`) passed (SIGNOFF PASS: drc, lvs, pex, its linearity row and the layout fault) in the same CI run, with `vtc_core.area_um2` of 62592 um2 and `vtc_core.wiring_fF` of 2408 fF.
 
-| figure | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C |
-|---|---|---|---|---|
-| chain codes from -140 to +140 mV | 14 17 20 24 27 30 33 37 40 43 46 49 | 18 21 23 26 28 31 33 36 38 41 43 46 | 17 20 22 25 28 31 33 36 38 39 41 44 | 11 15 18 22 26 30 33 37 41 44 48 52 |
-| chain.code_zero | 32 | 32 | 32 | 32 |
-| chain `first` of the 12 levels (1: core P first) | 111111000000 | 111111000000 | 111111000000 | 111111000000 |
-| chain.first_errors | 0 | 0 | 0 | 0 |
-| chain.power_mw | 1.135 | 0.882 | 0.835 | 1.400 |
-| offset.untrimmed_mv | 0.053 | 0.060 | 0.073 | 0.048 |
-| offset.drift_mv (code found at 27 C) | 1.39 | -1.31 | -1.28 | -1.31 |
-| offset.trim_code | 15 | 16 | 16 | 16 |
-| bias.iref_pin_v | 0.543 | 0.481 | 0.226 | 0.657 |
-| bias.ramp_sag_pct | 0.142 | 0.146 | 0.302 | 0.168 |
-
-Without mismatch the untrimmed offset is near zero and the search stops on a tie between codes 15 and 16, so the trimmed offset is half a step. The mismatch run is the open row: over the 10 fixed-seed samples the untrimmed offset ran from -11.8 to +53.8 mV, and sample 3 lies beyond the trim span, so its search ends at code 31 with 12.5 mV left. In that sample the two comparators' delays differ by 586 ps, while the ramp slopes agree within 1%.
-
-The model, the trim-search logic and its flow are not built yet, so their rows stand on the pending list (`signoff/pending`) with their reasons.
+The model, the trim-search logic and its flow are not built yet, so their rows (enob_typical, enob_corners, enob_stretch, model_gain_agreement, fsm_bench, fsm_reset and the five flow rows) stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Block benches
 
@@ -131,7 +181,7 @@ Each command does its own set-up on a fresh machine of this kind.
 
 `make bench BENCH=trim CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
-The chain bench is the long one. Its present deck took 0.44 of the previous deck's CPU time in one `signoff sim` run of both side by side at tt_1p20V_27C (598 against 1362 s of ngspice's analysis time, doc/design_notes.rst, chain bench CPU time). In the clean-clone CI run of commit f7ae04b it took 833, 776, 774 and 848 s at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C on the extracted core, and its time-out is 30 minutes.
+The chain bench is the long one. Its present deck took 0.44 of the previous deck's CPU time in one `signoff sim` run of both side by side at tt_1p20V_27C (598 against 1362 s of ngspice's analysis time, doc/design_notes.rst, chain bench CPU time). In the clean-clone CI run of commit 77a65af it took 606, 572, 574 and 608 s at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C on the extracted core (from the times of the files in each run folder), and its time-out is 30 minutes. The trim, vtc, offset and threshold decks now use the chain bench's integration, which took about half of the CPU time of their previous decks in a side-by-side run (doc/design_notes.rst, bench CPU time).
 
 That CI run (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, exit 0) took 65.5 minutes of wall time, with intvtc OPEN and vtc_core PASS. For its first 55 minutes the crossings run shared the eight cores with four simulations, so the figure is not one of CI alone. The aim of 45 minutes has not been shown yet.
 
