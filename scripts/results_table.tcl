@@ -110,7 +110,7 @@ proc within {limit value} {
     return 1
 }
 
-# met or missed on the extracted view, over every value at that place
+# met or missed in one view, over every value at that place
 proc status {limit values row where} {
     if {![dict exists $values $row]} { return "not run" }
     set seen 0

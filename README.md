@@ -183,7 +183,7 @@ Each command does its own set-up on a fresh machine of this kind.
 
 The chain bench is the long one. Its present deck took 0.44 of the previous deck's CPU time in one `signoff sim` run of both side by side at tt_1p20V_27C (598 against 1362 s of ngspice's analysis time, doc/design_notes.rst, chain bench CPU time). In the clean-clone CI run of commit 77a65af it took 606, 572, 574 and 608 s at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C on the extracted core (from the times of the files in each run folder), and its time-out is 30 minutes. The trim, vtc, offset and threshold decks now use the chain bench's integration, which took about half of the CPU time of their previous decks in a side-by-side run (doc/design_notes.rst, bench CPU time).
 
-That CI run (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, exit 0) took 65.5 minutes of wall time, with intvtc OPEN and vtc_core PASS. For its first 55 minutes the crossings run shared the eight cores with four simulations, so the figure is not one of CI alone. The aim of 45 minutes has not been shown yet.
+The CI run of commit 39e5714 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone with shared/ beside it, exit 0, 2026-12-23) took 31.3 minutes of wall time on eight cores, with nothing else running: intvtc OPEN (every failed row on `signoff/pending`), vtc_core PASS, and both planted faults caught. Its figures are the same, value for value, as those of the run of commit 77a65af in the results table. The 74 simulations of its spec stage add up to about 11,700 s of run time while sharing the eight cores; a machine of this kind with two cores was not tried, and would take several times as long.
 
 ## Pins
 
