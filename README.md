@@ -147,23 +147,27 @@ The model, the trim-search logic and its flow are not built yet, so their rows (
 
 ### Block benches
 
-Benches that carry no row of the specification are not run by `signoff run`. They are run with `make bench`, and their figures against the plan's budgets are below. The clock generator, arbiter and input mux figures are from `signoff sim signoff/intvtc.toml clock_gen arbiter input_mux` at all four corners on commit b6753eb (2026-12-21, 20:44 UTC), and the tdc figures from `signoff sim signoff/intvtc.toml tdc` at all four corners on the cells of commit 20a9084 (19:46 UTC).
+Benches that carry no row of the specification are not run by `signoff run`. They are run with `make bench`, and their figures against the plan's budgets are below, from `signoff sim signoff/intvtc.toml clock_gen arbiter input_mux tdc --samples 0 -j 8` at all four corners on commit e447e7b (2026-12-23).
 
 | figure | budget | tt_1p20V_27C | ss_1p08V_110C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
-| clock_gen.reset_ns | 1.0 to 1.6 | 1.188 | 1.402 | 1.547 | 1.036 |
-| clock_gen.gap_ns (reset fully low to plates moving) | 0.1 to 0.3 | 0.168 | 0.269 | 0.200 | 0.112 |
-| clock_gen.plate_lead_ns (plates fall before reset rises) | below 0 | -0.042 | -0.063 | -0.062 | -0.028 |
+| clock_gen.reset_ns | 1.0 to 1.6 in the plan | 0.869 | 1.054 | 1.155 | 0.742 |
+| clock_gen.gap_ns (reset fully low to plates moving) | 0.1 to 0.3 | 0.167 | 0.268 | 0.198 | 0.111 |
+| clock_gen.plate_lead_ns (plates fall before reset rises) | below 0 | -0.042 | -0.064 | -0.062 | -0.028 |
 | arbiter.offset_ps | within ±2 | 0.005 | 0.005 | -0.005 | 0.005 |
 | arbiter.resolve_ps | | 283 | 501 | 658 | 172 |
 | input_mux.ron_ohm | under 300 | 61.7 | 149 | 228 | 34.5 |
-| tdc.tau_ps | 75 to 78 at typical | 80.5 | 113.8 | 113.8 | 63.9 |
-| tdc.code_zero | 31 or 32 | 32 | 32 | 32 | 31 |
-| tdc.tree_mismatch_ps | under 10 | 5.5 | 8.0 | 7.1 | 4.8 |
-| tdc.sample_edge_ns (core P firing at 5.7 ns) | under 9.5 | 8.03 | 9.21 | 9.20 | 7.45 |
-| tdc.power_uw | 650 | 599 | 439 | 430 | 768 |
+| tdc.tau_ps | 75 to 78 at typical | 75.5 | 106.7 | 105.1 | 62.5 |
+| tdc.code_zero | 24 with the 24-stage replica | 24 | 24 | 24 | 23 |
+| tdc.code_at_m1500ps / tdc.code_at_1500ps | 0 to 62 | 4 / 44 | 10 / 38 | 9 / 38 | 0 / 48 |
+| tdc.tree_mismatch_ps | under 10 | 5.97 | 8.45 | 7.93 | 4.82 |
+| tdc.stop_path_ns (core P's fire to the samplers' clock) | | 2.06 | 2.88 | 2.87 | 1.65 |
+| tdc.settle_path_ns (core P's fire to the code settled) | | 2.30 | 3.18 | 3.19 | 1.77 |
+| tdc.power_uw | 650 | 590 | 433 | 423 | 762 |
 
-The arbiter's offset on the schematic is zero by symmetry. A 20-sample mismatch run of its bench at typical, made while the block was designed (`signoff sim signoff/intvtc.toml arbiter --samples 20`), gave -2.2 to +3.5 ps. Most of that comes from the two input inverters that stand in for the comparators' outputs. A local run over 12 seeds with their mismatch removed gave the arbiter alone a sigma of 0.46 ps. The stage delay misses the plan's budget at typical and stands on the pending list.
+The reset pulse was cut below the plan's 1.0 ns for the sampling deadline at ss_1p08V_m40C (doc/design_notes.rst, Reset pulse cut for the sampling deadline), and the replica was shortened to 24 stages for the same reason, which puts the zero-input code at 24 (Replica of 24 stages). At ff_1p32V_m40C an input of -1.5 ns reaches code 0; the chain's lowest level stays at code 2 there (results table), and at the crossing ff_1p32V_m40C_wcs it is on the pending list. The tdc's power exceeds the plan's 650 uW at ff_1p32V_m40C; the power row is set at typical alone.
+
+The arbiter's offset on the schematic is zero by symmetry. A 20-sample mismatch run of its bench at typical, made while the block was designed (`signoff sim signoff/intvtc.toml arbiter --samples 20`), gave -2.2 to +3.5 ps. Most of that comes from the two input inverters that stand in for the comparators' outputs. A local run over 12 seeds with their mismatch removed gave the arbiter alone a sigma of 0.46 ps.
 
 
 ## Tools
