@@ -15,7 +15,7 @@ intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop s
  clk   --> clock_gen: rst, plate
 ```
 
-Each rising clock edge starts a reset pulse of about 1.0 ns that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 24 stages, clocks the samplers, so the code sits near 24 at zero input and rises with the input. The replica is seven stages shorter than the middle of the line, and each comparator pulls its output low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
+Each rising clock edge starts a reset pulse of about 0.9 ns (0.74 to 1.15 ns over the corners) that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 24 stages, clocks the samplers, so the code sits near 24 at zero input and rises with the input. The replica is seven stages shorter than the middle of the line, and each comparator pulls its output low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
 
 ## Results
 
@@ -196,7 +196,7 @@ The CI run of commit 39e5714 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clea
 | vdd, vss | supply | 1.2 V, 1.08 to 1.32 V |
 | iref | input | reference current, 10 uA drawn out of the pin |
 | vinp, vinn | input | differential input, ±150 mV around vref |
-| vref | input | 0.25 V reference and input common mode, decoupled on chip by 10 pF |
+| vref | input | 0.25 V reference and input common mode, decoupled on chip by 30 pF |
 | frcp, frcn | input | tester force inputs |
 | tmode[1:0] | input | 00 normal, 01 short (both sides to vref), 10 force, 11 normal |
 | trim[4:0] | input | trim code, static while converting |
