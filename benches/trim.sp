@@ -1,7 +1,8 @@
 trim shift of the offset over the 32 codes
 .include cells/vtc_core.spice
 * trapezoidal steps of at most 20 ps with the chain bench's tolerances take about half the CPU time of
-* gear steps of 10 ps, with the same figures within 0.05 mV (doc/design_notes.rst, bench CPU time)
+* gear steps of 10 ps, with the span and the largest step within 0.05 mV and the step spread within
+* 0.1 point, about what the integration method alone moves it (doc/design_notes.rst, bench CPU time)
 .options klu method=trap reltol=1e-3 trtol=2.1
 
 .param vcm = 0.25

@@ -1,7 +1,8 @@
 vtc transfer of both ramp cores over +-150 mV
 .include cells/vtc_core.spice
-* trapezoidal steps of at most 20 ps with the chain bench's tolerances give the linearity and gain
-* of gear steps of 10 ps in about half the CPU time (doc/design_notes.rst, bench CPU time)
+* trapezoidal steps of at most 20 ps with the chain bench's tolerances give the linearity within
+* 0.004 points and the gain within 0.002 ps/mV of gear steps of 10 ps, in about half the CPU time
+* (doc/design_notes.rst, bench CPU time)
 .options klu method=trap reltol=1e-3 trtol=2.1
 
 .param vcm = 0.25

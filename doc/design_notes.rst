@@ -135,7 +135,10 @@ Trim steps compressed toward the top code
    The trim bench at tt_1p20V_27C gave steps of 28.9 ps at the bottom code falling to 27.3 ps at the top, with 1.6 mV of margin left at the top of the span. Copies of that bench's deck (commit 9263e52) with the ramps probed showed the comparator delay flat at 616 ps over all 32 codes, so the compression was in the ramps. Two causes were found. First, the selected plates draw charge from vref as they lift (vref fell 9 mV at code 31) and give it back while the ramps rise, so at core N's crossing vref was still 2.7 mV low and rising at about 6 mV/ns, by amounts that grow with the code. Second, the cascode drains rise with the ramps and lifted vbc by 9 mV through the cascode gates, the source node followed, and vbp rose 1.4 mV, so the ramp current fell about 3% during a conversion and the late crossings of the low codes saw less current than the early ones. With ideal 2 nF capacitors placed on vref, or on vbp and vbc, in those copies as probes only, the spread of the mean step of codes 0 to 8 against codes 23 to 31 was 3.21% as built, 0.80% with vref held, 2.73% with the bias lines held and 0.42% with both. The vbc decoupling was raised from 1.3 to about 5 pF and the vref decoupling from 10 to 30 pF, which gave 1.58% in the same deck. 20 pF gave 1.98% and 40 pF 1.41%, and a vbc capacitor of 13 pF gained only 0.07%. The larger vref capacitor adds about 0.013 mm² of MIM at the top level, outside the core.
 
 Top of the span 0.12 mV short at ff_1p32V_m40C after the bias change
-   The clean-clone CI run of commit a4843d6 failed on the own row trim_high_margin: ``trim.high_mv`` was 41.38 mV at ff_1p32V_m40C against 41.5, where the run of commit 8fca043 had 41.63. The gear deck of commit 68181ba at the same corner on the same circuits gave 41.42 mV, so the bias change of commit 1d30bcf took about 0.2 mV and the trapezoidal trim deck 0.04 mV. That corner has the smallest steps because its cap_bcs MIM corner shrinks the trim units and the ramp capacitor alike while the core's wiring and junctions on the ramp node stay, and its top steps are compressed by 2.4% (the vref recovery above). The ramp capacitor's share of the node was cut: copies of the CI run's extracted trim decks with the 64 ramp units at 3.06 um and 3.03 um instead of 3.10 um gave 41.79 and 42.14 mV at ff_1p32V_m40C, with largest steps of 2.979 and 2.994 mV at ss_1p08V_m40C, against 2.950 mV at 3.10 um. The units are now 3.06 um (9.36 um2), which leaves 0.29 mV at the top of the span and 0.021 mV under the 3 mV step, since each 0.01 um of the unit's side moves the first by about 0.1 mV and the second by about 0.007 mV. The same side had left 3.004 mV at ss_1p08V_m40C before the bias change (Drawn core, Trim range short on the extracted core). ``signoff sim signoff/intvtc.toml trim -j 8`` on the redrawn core gave a span of -42.40/+41.79 mV and a largest step of 2.832 mV at ff_1p32V_m40C, 2.979 mV at ss_1p08V_m40C, and over the 10 fixed-seed samples at tt_1p20V_27C largest steps of 2.862 to 2.921 mV, all monotonic; drc, lvs and pex of signoff/vtc_core.toml passed on it. The crossing corners were not run again.
+   The clean-clone CI run of commit a4843d6 failed on the own row trim_high_margin: ``trim.high_mv`` was 41.38 mV at ff_1p32V_m40C against 41.5, where the run of commit 8fca043 had 41.63. The gear deck of commit 68181ba at the same corner on the same circuits gave 41.42 mV, so the bias change of commit 1d30bcf, the only change to the trim bench's circuits since commit 8fca043 other than comments, took about 0.2 mV (the KLU option added to the deck in between moved the trim figures by 0.003 mV or less, Bench CPU time), and the trapezoidal trim deck 0.04 mV. That corner has the smallest steps because its cap_bcs MIM corner shrinks the trim units and the ramp capacitor alike while the core's wiring and junctions on the ramp node stay, and its top steps are compressed by 2.4% (the vref recovery above). The ramp capacitor's share of the node was cut: copies of the CI run's extracted trim decks with the 64 ramp units at 3.06 um and 3.03 um instead of 3.10 um gave 41.79 and 42.14 mV at ff_1p32V_m40C, with largest steps of 2.979 and 2.994 mV at ss_1p08V_m40C, against 2.950 mV at 3.10 um. The units are now 3.06 um (9.36 um2), which leaves 0.29 mV at the top of the span and 0.021 mV under the 3 mV step, since each 0.01 um of the unit's side moves the first by 0.10 to 0.12 mV and the second by 0.005 to 0.007 mV in these runs. The same side had left 3.004 mV at ss_1p08V_m40C before the bias change (Drawn core, Trim span of 47 mV once the switch closed on time). ``signoff sim signoff/intvtc.toml trim -j 8`` on the redrawn core gave a span of -42.40/+41.79 mV and a largest step of 2.832 mV at ff_1p32V_m40C, 2.979 mV at ss_1p08V_m40C, and over the 10 fixed-seed samples at tt_1p20V_27C largest steps of 2.862 to 2.921 mV, all monotonic; drc, lvs and pex of signoff/vtc_core.toml passed on it. The crossing corners were run again with the trim bench alone (doc/crossings.rst).
+
+Trim fault patch out of date after the capacitor change
+   The clean-clone CI run of commit 77a65af had every row met or on the pending list, but failed its faults check: the planted trim fault's patch (``tests/faults/trim_bits_swapped.patch``) carried three ramp capacitor lines as context, still at 3.1 um, so it no longer applied. Its context lines now follow the 3.06 um units (commit de5c441), and the CI run of commit 39e5714 caught the fault through trim_monotonic again. A change to cells/vtc_core.spice near core N's trim array must be checked with ``patch --dry-run`` against both fault patches.
 
 Time-to-digital converter
 -------------------------
