@@ -104,7 +104,7 @@ The table is printed by `tclsh scripts/results_table.tcl SCHEMATIC/values.csv EX
 | comparator_delay_typical | at most 0.35 | ns | tt_1p20V_27C | 0.6759 | 0.9346 | missed, on signoff/pending |
 | comparator_threshold_sigma | sigma at most 4 | mV | tt_1p20V_27C sigma of 30 samples | 3.142 | 3.548 | met |
 
-The schematic carries none of the core's wiring (vtc_core.wiring_fF is 2408 fF in the extraction), so its ramp node is smaller, its trim steps are 7 to 8% larger and trim_step misses there; the ramp capacitor was sized on the extraction (doc/design_notes.rst, Trim divider). The extraction adds 0.21 to 0.31 ns to the comparator's delay.
+The schematic carries none of the core's wiring (vtc_core.wiring_fF is 2408 fF in the extraction), so its ramp node is smaller, its trim steps are 6.5 to 8% larger and trim_step misses there; the ramp capacitor was sized on the extraction (doc/design_notes.rst, Trim divider). The extraction adds 0.21 to 0.31 ns to the comparator's delay.
 
 The same runs printed these figures, which carry no row of their own (extracted / schematic):
 
@@ -187,7 +187,7 @@ Each command does its own set-up on a fresh machine of this kind.
 
 The chain bench is the long one. Its present deck took 0.44 of the previous deck's CPU time in one `signoff sim` run of both side by side at tt_1p20V_27C (598 against 1362 s of ngspice's analysis time, doc/design_notes.rst, chain bench CPU time). In the clean-clone CI run of commit 77a65af it took 606, 572, 574 and 608 s at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C on the extracted core (from the times of the files in each run folder), and its time-out is 30 minutes. The trim, vtc, offset and threshold decks now use the chain bench's integration, which took about half of the CPU time of their previous decks in a side-by-side run (doc/design_notes.rst, bench CPU time).
 
-The CI run of commit 39e5714 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone with shared/ beside it, exit 0, 2026-12-23) took 31.3 minutes of wall time on eight cores, with nothing else running: intvtc OPEN (every failed row on `signoff/pending`), vtc_core PASS, and both planted faults caught. Its figures are the same, value for value, as those of the run of commit 77a65af in the results table. The 74 simulations of its spec stage add up to about 11,700 s of run time while sharing the eight cores; a machine of this kind with two cores was not tried, and would take several times as long.
+The CI run of commit 39e5714 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone with shared/ beside it, exit 0, 2026-12-23) took 31.3 minutes of wall time on eight cores, with nothing else running: intvtc OPEN (every failed row on `signoff/pending`), vtc_core PASS, and both planted faults caught. Its figures are the same, value for value, as those of the run of commit 77a65af in the results table. The 74 simulations of its spec stage add up to about 11,700 s of run time while sharing the eight cores; a machine of this kind with two cores was not tried, and would take several times as long. A second clean-clone run, of commit 79205eb (the same circuits, 2026-12-23), exited 0 in 25.7 minutes with its spec stage at 1167 s, and its 76 extracted figures in the results table are the same, value for value.
 
 ## Pins
 
