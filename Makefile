@@ -1,7 +1,9 @@
 CONFIG := signoff/intvtc.toml
 CORNER ?= tt_1p20V_27C
+RUN ?= build/signoff/intvtc/spec
+PYTHON_EXE ?= python3
 
-.PHONY: check test pending signoff chain bench layout crossings
+.PHONY: check test pending signoff chain bench layout crossings plots
 
 # what CI runs
 check: test pending signoff
@@ -41,3 +43,10 @@ layout:
 # each block's shortest bench at the crossing corners, outside CI, e.g. make crossings BENCHES=clock_gen
 crossings:
 	tclsh crossings/run.tcl $(if $(BENCHES),-benches "$(BENCHES)")
+
+# the datasheet's plots in doc/ from a spec run folder and the drawn core's GDS, with gnuplot
+# (PLOTS picks some of transfer, trim_shifts and model_spectrum, all three by default)
+plots:
+	tclsh scripts/plots.tcl $(RUN) doc $(PLOTS)
+	test -s build/layout/vtc_core.gds || { echo "build/layout/vtc_core.gds is missing, run make layout" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/vtc_core.gds doc/vtc_core.png
