@@ -545,5 +545,7 @@ Bench CPU time
 
    The trim deck's per-code time differences agreed within 0.3 ps at tt_1p20V_27C and within 0.7 ps at ss_1p08V_110C (code 30). The offset bench over mismatch samples 1 to 3 at tt_1p20V_27C (``--samples 3 -j 3``, both versions side by side) found the same codes (18, 18, 19), with trimmed offsets within 0.016 mV and untrimmed offsets within 0.01 mV, in 150 to 159 s a run against 318 to 355 s. A trapezoidal trim deck capped at 10 ps took as long as gear at 10 ps (412 s a run) and gave a step of 2.8989 mV and a spread of 3.19% at ss_1p08V_110C, so the step spread carries about 0.1 point of the integration method itself at any step, which is why it moved in the runs above; the 20 ps deck's shifts are within that. The step spread row stays missed at ss_1p08V_110C either way (2.98 to 3.19%), and the earlier decision against this deck, on a 0.05-point move of the spread, is taken back for that reason.
 
+   The tdc deck took the same integration when its zero-input code became a row of its own, since the bench then runs at every corner in CI and in the replica fault. Its gear deck at 10 ps and the trapezoidal deck capped at 20 ps, each from one ``signoff sim signoff/intvtc.toml tdc --corner tt_1p20V_27C`` run on commit 4bf5320 with the machine shared, took 470 s and 233 s of wall time. Both read the same seven codes (4 to 44) and a zero-input code of 24, with tau at 75.525 and 75.529 ps, the stop path at 2.056 and 2.060 ns and the tree mismatch at 5.97 and 6.42 ps. The print step stays at 10 ps, because the deck reads its codes by index after ``linearize``.
+
 Trimmed offset of one mismatch sample at 12.5 mV
    The offset bench over the 10 fixed-seed samples at tt_1p20V_27C gave untrimmed offsets from -11.8 to +53.8 mV, against a sigma of 4 mV in the plan. Sample 3 lies beyond the trim span, so its search ends at code 31 and 12.5 mV remains (``offset.trimmed_mv``). A copy of that sample's code-16 deck from the offset bench, with the ramps saved and run at zero input (2026-12-21, 21:00 UTC), showed comparator P firing 259 ps after its ramp crossed its input and comparator N 845 ps after, while the two ramp slopes agreed within 1%. The comparator's delay, set by a slow first stage into a second stage of near-minimum devices, is therefore what mismatch moves. An earlier comparator, with a stronger latch and before its second stage was cut for power, kept all 10 samples between -1.1 and 1.7 mV after trim. The fix is a decision time that mismatch cannot stretch (a regenerative latch that fires a fixed time after the crossing, or larger second-stage devices). This was the first recorded attempt at the row. The second, the poly-loaded comparator described under Comparator, holds all ten samples within 1.2 mV after trim (``signoff sim signoff/intvtc.toml offset --samples 10`` on commit dd0095c), and the row is met.
