@@ -2,7 +2,7 @@ package provide intvtc::measure 1.0
 
 namespace eval measure {
     namespace export read_table fit linearity strictly_increasing trim_shifts \
-        null_input trim_search thermometer_code
+        null_input trim_search thermometer_code gain_error sine_fit spectrum polynomial_fit
 }
 
 # table input
@@ -217,4 +217,202 @@ proc measure::thermometer_code {levels vdd} {
         }
     }
     return $count
+}
+
+# Least-squares polynomial coefficients {c0 c1 ... c_degree} of y over x.
+proc measure::polynomial_fit {xs ys degree} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "polynomial_fit: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {[llength [lsort -unique -real $xs]] <= $degree} {
+        error "polynomial_fit: $count points do not fix $degree + 1 coefficients"
+    }
+    set size [expr {$degree + 1}]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach x $xs y $ys {
+        set x [number $x polynomial_fit]
+        set y [number $y polynomial_fit]
+        for {set row 0} {$row < $size} {incr row} {
+            lset vector $row [expr {[lindex $vector $row] + $y * $x ** $row}]
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $x ** ($row + $column)}]
+            }
+        }
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "polynomial_fit: the x values do not fix a degree $degree polynomial"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        set swap [lindex $vector $pivot]
+        lset vector $pivot [lindex $vector $best]
+        lset vector $best $swap
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot]}]
+        }
+    }
+    set coefficients [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $coefficients $column]}]
+        }
+        lset coefficients $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $coefficients
+}
+
+# model against transistors
+
+# Absolute percentage by which the least-squares slope of the model's codes
+# over the inputs differs from that of the transistor channel's codes.
+proc measure::gain_error {inputs model_codes transistor_codes} {
+    if {[llength $model_codes] != [llength $inputs] || [llength $transistor_codes] != [llength $inputs]} {
+        error "gain_error: [llength $inputs] inputs, [llength $model_codes] model codes,\
+            [llength $transistor_codes] transistor codes"
+    }
+    set model_slope [lindex [fit $inputs $model_codes] 0]
+    set transistor_slope [lindex [fit $inputs $transistor_codes] 0]
+    if {$transistor_slope == 0.0} {
+        error "gain_error: the transistor codes have no slope"
+    }
+    return [dict create model_slope $model_slope transistor_slope $transistor_slope \
+        error_pct [expr {100.0 * abs($model_slope / $transistor_slope - 1.0)}]]
+}
+
+# Three-parameter least-squares fit of a sine of $cycles whole cycles over the
+# record, at that known frequency. SINAD is the fitted sine's power over the
+# mean square of the residual.
+proc measure::sine_fit {samples cycles} {
+    set count [llength $samples]
+    if {$count < 16} {
+        error "sine_fit: $count samples, at least 16 are needed"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        error "sine_fit: $cycles cycles do not fit below Nyquist in $count samples"
+    }
+    set omega [expr {2.0 * acos(-1.0) * $cycles / $count}]
+
+    # normal equations of sin, cos and a constant
+    foreach name {ss sc s1 cc c1 ys yc y1} {
+        set $name 0.0
+    }
+    set values {}
+    set index 0
+    foreach sample $samples {
+        set y [number $sample sine_fit]
+        lappend values $y
+        set sine [expr {sin($omega * $index)}]
+        set cosine [expr {cos($omega * $index)}]
+        set ss [expr {$ss + $sine * $sine}]
+        set sc [expr {$sc + $sine * $cosine}]
+        set s1 [expr {$s1 + $sine}]
+        set cc [expr {$cc + $cosine * $cosine}]
+        set c1 [expr {$c1 + $cosine}]
+        set ys [expr {$ys + $y * $sine}]
+        set yc [expr {$yc + $y * $cosine}]
+        set y1 [expr {$y1 + $y}]
+        incr index
+    }
+    lassign [solve3 [list [list $ss $sc $s1] [list $sc $cc $c1] [list $s1 $c1 $count]] \
+        [list $ys $yc $y1]] a b c
+
+    set residual 0.0
+    set index 0
+    foreach y $values {
+        set model [expr {$a * sin($omega * $index) + $b * cos($omega * $index) + $c}]
+        set residual [expr {$residual + ($y - $model) ** 2}]
+        incr index
+    }
+    set residual [expr {$residual / $count}]
+    set amplitude [expr {hypot($a, $b)}]
+    if {$residual == 0.0} {
+        error "sine_fit: the record is an exact sine, so SINAD is not finite"
+    }
+    set sinad [expr {10.0 * log10($amplitude ** 2 / 2.0 / $residual)}]
+    return [dict create amplitude $amplitude offset $c residual_rms [expr {sqrt($residual)}] \
+        sinad_db $sinad enob_bits [expr {($sinad - 1.76) / 6.02}]]
+}
+
+proc measure::solve3 {matrix vector} {
+    lassign $matrix row0 row1 row2
+    set determinant [determinant3 $row0 $row1 $row2]
+    if {abs($determinant) < 1e-12} {
+        error "solve3: the equations are singular"
+    }
+    set result {}
+    foreach column {0 1 2} {
+        set rows {}
+        foreach row [list $row0 $row1 $row2] value $vector {
+            lappend rows [lreplace $row $column $column $value]
+        }
+        lappend result [expr {[determinant3 {*}$rows] / $determinant}]
+    }
+    return $result
+}
+
+proc measure::determinant3 {row0 row1 row2} {
+    lassign $row0 a b c
+    lassign $row1 d e f
+    lassign $row2 g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
+# Power of each DFT bin from 0 to Nyquist of the record less its mean, in dB
+# against the carrier bin $cycles. Levels are floored at $floor_db.
+proc measure::spectrum {samples cycles {floor_db -200.0}} {
+    set count [llength $samples]
+    if {$count < 16 || ![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        error "spectrum: carrier bin $cycles does not fit below Nyquist in $count samples"
+    }
+    set mean 0.0
+    foreach sample $samples {
+        set mean [expr {$mean + [number $sample spectrum]}]
+    }
+    set mean [expr {$mean / $count}]
+    set values [lmap sample $samples {expr {$sample - $mean}}]
+
+    set step [expr {2.0 * acos(-1.0) / $count}]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend cosines [expr {cos($step * $index)}]
+        lappend sines [expr {sin($step * $index)}]
+    }
+    set powers {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set real 0.0
+        set imaginary 0.0
+        set phase 0
+        foreach value $values {
+            set real [expr {$real + $value * [lindex $cosines $phase]}]
+            set imaginary [expr {$imaginary - $value * [lindex $sines $phase]}]
+            set phase [expr {($phase + $bin) % $count}]
+        }
+        lappend powers [expr {$real * $real + $imaginary * $imaginary}]
+    }
+    set carrier [lindex $powers $cycles]
+    if {$carrier == 0.0} {
+        error "spectrum: no power in the carrier bin $cycles"
+    }
+    set levels {}
+    foreach power $powers {
+        set level [expr {$power > 0.0 ? 10.0 * log10($power / $carrier) : $floor_db}]
+        lappend levels [expr {max($level, $floor_db)}]
+    }
+    return $levels
 }

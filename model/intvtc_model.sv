@@ -52,6 +52,8 @@ module intvtc_model #(
     real offset_mv = offset_default_mv;
 
     integer noise_seed = seed;
+    integer edges = 0;
+    integer late_conversions = 0;
 
     initial begin
         code = '0;
@@ -108,8 +110,9 @@ module intvtc_model #(
         real level_p, level_n, last_p, last_n, gap_p, gap_n, last_gap_p, last_gap_n;
         real fire_p, fire_n, fraction, position;
         logic found_p, found_n;
-        integer count;
+        integer count, started;
 
+        started = edges;
         noise_p = draw_noise();
         noise_n = draw_noise();
         lift_n = lift_difference(code_bits, mode);
@@ -163,12 +166,15 @@ module intvtc_model #(
         // settled outputs, read by the next rising edge only if they are in time
         if (fire_p + settle_ps > elapsed)
             #(fire_p + settle_ps - elapsed);
+        if (edges > started)
+            late_conversions = late_conversions + 1;
         code <= thermometer(count);
         first <= (fire_p < fire_n);
     endtask
 
     // one conversion a rising edge, one noise draw a side
     always @(posedge clk) begin
+        edges = edges + 1;
         fork
             convert(trim, tmode);
         join_none

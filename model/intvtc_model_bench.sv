@@ -86,6 +86,7 @@ module intvtc_model_bench;
             $fdisplay(output_file, "%0d %.6f %0d %0d", conversion, started_mv, ones(code), first);
         end
         $fclose(output_file);
+        $display("late_conversions = %0d", dut.late_conversions);
         $finish;
     end
 

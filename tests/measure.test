@@ -231,6 +231,125 @@ test search-garbled {an answer that is not a bit fails} -body {
     measure::trim_search [list apply {{code} {return maybe}}]
 } -returnCodes error -match glob -result {*not 0 or 1*}
 
+# polynomial
+
+test polynomial-cubic {an exact cubic over the vtc inputs is recovered} -body {
+    set xs {-150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150}
+    set ys [lmap x $xs {expr {-25.6 + 10.2 * $x + 2e-4 * $x ** 2 - 3e-7 * $x ** 3}}]
+    lassign [measure::polynomial_fit $xs $ys 3] c0 c1 c2 c3
+    list [near $c0 -25.6 1e-6] [near $c1 10.2 1e-9] [near $c2 2e-4 1e-12] [near $c3 -3e-7 1e-14]
+} -result {1 1 1 1}
+
+test polynomial-line {a line fitted as a cubic keeps no bend} -body {
+    lassign [measure::polynomial_fit {0 1 2 3 4} {1 3 5 7 9} 3] c0 c1 c2 c3
+    list [near $c0 1.0 1e-9] [near $c1 2.0 1e-9] [near $c2 0.0 1e-9] [near $c3 0.0 1e-9]
+} -result {1 1 1 1}
+
+test polynomial-few {three points do not fix a cubic} -body {
+    measure::polynomial_fit {0 1 2} {0 1 8} 3
+} -returnCodes error -match glob -result {*do not fix*}
+
+test polynomial-repeated {repeated x values do not fix a cubic} -body {
+    measure::polynomial_fit {1 1 1 2 2} {0 1 2 3 4} 3
+} -returnCodes error -match glob -result {*do not fix*}
+
+test polynomial-garbled {a word among the values fails} -body {
+    measure::polynomial_fit {0 1 2 3 4} {0 1 x 3 4} 3
+} -returnCodes error -match glob -result {*not a number*}
+
+# model against transistors
+
+test gain-error-high {a model 10% steep reads 10%} -body {
+    set inputs {-140 -50 40 140}
+    set transistor [lmap x $inputs {expr {24 + 0.13 * $x}}]
+    set model [lmap x $inputs {expr {24 + 0.143 * $x}}]
+    near [dict get [measure::gain_error $inputs $model $transistor] error_pct] 10.0 1e-9
+} -result 1
+
+test gain-error-low {a model 10% shallow also reads 10%} -body {
+    set inputs {-140 -50 40 140}
+    set transistor [lmap x $inputs {expr {24 + 0.13 * $x}}]
+    set model [lmap x $inputs {expr {24 + 0.117 * $x}}]
+    near [dict get [measure::gain_error $inputs $model $transistor] error_pct] 10.0 1e-9
+} -result 1
+
+test gain-error-offset {an offset between the two is no gain error} -body {
+    set inputs {-140 0 140}
+    dict get [measure::gain_error $inputs {5 24 43} {7 26 45}] error_pct
+} -result 0.0
+
+test gain-error-length {a missing code fails} -body {
+    measure::gain_error {-140 0 140} {5 24} {5 24 43}
+} -returnCodes error -match glob -result {*3 inputs, 2 model codes*}
+
+test gain-error-flat {a transistor channel with no slope fails} -body {
+    measure::gain_error {-140 0 140} {5 24 43} {24 24 24}
+} -returnCodes error -match glob -result {*no slope*}
+
+# sine fit
+
+proc quantized_sine {count cycles bits} {
+    set levels [expr {2 ** $bits}]
+    set half [expr {($levels - 1) / 2.0}]
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set value [expr {$half + $half * sin(2.0 * acos(-1.0) * $cycles * $k / $count + 0.3)}]
+        lappend samples [expr {min($levels - 1, int($value + 0.5))}]
+    }
+    return $samples
+}
+
+test sine-six-bits {a full-scale 6-bit quantized sine gives about 6 bits} -body {
+    set enob [dict get [measure::sine_fit [quantized_sine 1024 103 6] 103] enob_bits]
+    expr {$enob > 5.85 && $enob < 6.05}
+} -result 1
+
+test sine-three-bits {halving the levels three times takes three bits} -body {
+    set enob [dict get [measure::sine_fit [quantized_sine 1024 103 3] 103] enob_bits]
+    expr {$enob > 2.8 && $enob < 3.1}
+} -result 1
+
+# Amplitude 20 and a residual of rms 0.5 give SINAD 10 log10(200 / 0.25).
+test sine-known-noise {a pure sine with known added noise} -body {
+    set samples {}
+    for {set k 0} {$k < 1024} {incr k} {
+        set noise [expr {$k % 2 ? 0.5 : -0.5}]
+        lappend samples [expr {24 + 20.0 * sin(2.0 * acos(-1.0) * 7 * $k / 1024 - 1.1) + $noise}]
+    }
+    set result [measure::sine_fit $samples 7]
+    list [near [dict get $result amplitude] 20.0 1e-6] [near [dict get $result offset] 24.0 1e-6] \
+        [near [dict get $result sinad_db] [expr {10.0 * log10(800.0)}] 1e-3] \
+        [near [dict get $result enob_bits] [expr {(10.0 * log10(800.0) - 1.76) / 6.02}] 1e-3]
+} -result {1 1 1 1}
+
+test sine-short {too short a record fails} -body {
+    measure::sine_fit {1 2 3 4 5 6 7 8} 1
+} -returnCodes error -match glob -result {*at least 16*}
+
+test sine-above-nyquist {more cycles than the record holds below Nyquist fails} -body {
+    measure::sine_fit [quantized_sine 64 7 6] 32
+} -returnCodes error -match glob -result {*Nyquist*}
+
+test sine-garbled {a word among the codes fails} -body {
+    measure::sine_fit [lreplace [quantized_sine 64 7 6] 5 5 x] 7
+} -returnCodes error -match glob -result {*not a number*}
+
+# spectrum
+
+test spectrum-carrier {the carrier reads 0 dBc and a tone at a tenth of it -20 dBc} -body {
+    set samples {}
+    for {set k 0} {$k < 64} {incr k} {
+        lappend samples [expr {3 + sin(2.0 * acos(-1.0) * 7 * $k / 64) + 0.1 * cos(2.0 * acos(-1.0) * 21 * $k / 64)}]
+    }
+    set levels [measure::spectrum $samples 7]
+    list [llength $levels] [near [lindex $levels 7] 0.0 1e-9] [near [lindex $levels 21] -20.0 1e-6] \
+        [expr {[lindex $levels 0] <= -150}] [expr {[lindex $levels 5] <= -150}]
+} -result {33 1 1 1 1}
+
+test spectrum-no-carrier {a record without its carrier fails} -body {
+    measure::spectrum [lrepeat 64 5] 7
+} -returnCodes error -match glob -result {*no power*}
+
 # table files
 
 test table-read {rows of numbers} -body {
