@@ -130,12 +130,13 @@ meas tran raw_clock when v(xtdc.stop_leaf7)=$&half rise=2
 let dt = (raw_fire_p - raw_fire_n)*1e12
 echo "dt_ps = $&dt"
 
-* each tap's crossing after core N's fire, and the stage delay over taps 4 to 28, which the start
-* edge passes before the samplers' clock. Stages after the clock are about 8% slower from the
+* crossings of taps 1 to 48 after core N's fire, since the edge reaches no further before the end
+* at the slow corners, and the stage delay over taps 4 to 28, which the start edge passes before
+* the samplers' clock. Stages after the clock are about 8% slower from the
 * samplers' kickback, and no code is read from them
-let taps = vector(64)
+let taps = vector(49)
 let tap = 1
-while tap le 63
+while tap le 48
   meas tran raw_tap when v(xtdc.line_p{$&tap})=v(xtdc.line_n{$&tap}) cross=1 td=$&raw_fire_n
   let taps[$&tap] = raw_tap
   let tap = tap + 1
@@ -146,7 +147,7 @@ echo "tau_ps = $&tau"
 * position of the samplers' clock along the line, in stages
 let position = 0
 let tap = 1
-while tap lt 63
+while tap lt 48
   let next = tap + 1
   if (taps[$&tap] le raw_clock) and (taps[$&next] gt raw_clock)
     let position = tap + (raw_clock - taps[$&tap])/(taps[$&next] - taps[$&tap])

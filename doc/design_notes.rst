@@ -547,3 +547,12 @@ Bench CPU time
 
 Trimmed offset of one mismatch sample at 12.5 mV
    The offset bench over the 10 fixed-seed samples at tt_1p20V_27C gave untrimmed offsets from -11.8 to +53.8 mV, against a sigma of 4 mV in the plan. Sample 3 lies beyond the trim span, so its search ends at code 31 and 12.5 mV remains (``offset.trimmed_mv``). A copy of that sample's code-16 deck from the offset bench, with the ramps saved and run at zero input (2026-12-21, 21:00 UTC), showed comparator P firing 259 ps after its ramp crossed its input and comparator N 845 ps after, while the two ramp slopes agreed within 1%. The comparator's delay, set by a slow first stage into a second stage of near-minimum devices, is therefore what mismatch moves. An earlier comparator, with a stronger latch and before its second stage was cut for power, kept all 10 samples between -1.1 and 1.7 mV after trim. The fix is a decision time that mismatch cannot stretch (a regenerative latch that fires a fixed time after the crossing, or larger second-stage devices). This was the first recorded attempt at the row. The second, the poly-loaded comparator described under Comparator, holds all ten samples within 1.2 mV after trim (``signoff sim signoff/intvtc.toml offset --samples 10`` on commit dd0095c), and the row is met.
+
+Real-number model
+-----------------
+
+Line delay read after the samplers' clock
+   A line deck that took the stage delay over taps 5 to 35 at zero firing-time difference gave 77.0 ps at tt_1p20V_27C, against 75.5 ps from the tdc bench's code slope, so the model's gain would have read 2% low. The stages that the start edge passes after the samplers' clock are about 8% slower (74.8 ps a stage over taps 4 to 23, 81 ps over taps 24 to 63), because the samplers' kickback loads their taps, and no code is read from them. ``benches/line.sp`` now sets core N 1 ns ahead and takes the delay over taps 4 to 28, which the edge passes before the clock at every corner. The figures are from ngspice runs of copies of the tdc and line decks with the header and netlist that ``signoff sim`` wrote at tt_1p20V_27C, on the circuits of commit 4bf5320.
+
+Short mode leaves charge on vref
+   In a first trim deck of the model bench, which read code 0 in short mode before the single bits, code 1 read 2.9 ps late and the smallest trim bit came out at 3.17 mV instead of 2.88 mV (``signoff sim signoff/intvtc.toml model --corner tt_1p20V_27C`` on that first cut, with the circuits of commit 4bf5320). In short mode both comparators' inputs hang on vref, whose 30 pF behind 1 kohm holds their kickback for about three conversions. ``benches/trim_bits.sp`` now reads short mode last, on its second conversion, as the offset bench's search does.
