@@ -2,7 +2,7 @@ package provide intvtc::measure 1.0
 
 namespace eval measure {
     namespace export read_table fit linearity strictly_increasing trim_shifts \
-        null_input trim_search thermometer_code
+        null_input trim_search thermometer_code log_figure
 }
 
 # table input
@@ -217,4 +217,17 @@ proc measure::thermometer_code {levels vdd} {
         }
     }
     return $count
+}
+
+# The number printed once as "$name = NUMBER" on a line of its own in $text.
+proc measure::log_figure {text name} {
+    set pattern "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$"
+    set values [regexp -all -inline -line -- $pattern $text]
+    if {[llength $values] == 0} {
+        error "log_figure: $name is not printed"
+    }
+    if {[llength $values] > 2} {
+        error "log_figure: $name is printed [expr {[llength $values] / 2}] times"
+    }
+    return [number [lindex $values 1] $name]
 }

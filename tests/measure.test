@@ -253,4 +253,30 @@ test table-empty {an empty file fails} -body {
     measure::read_table [write_case empty.dat "\n"] 2
 } -returnCodes error -match glob -result {*no rows*}
 
+# figures in a log
+
+test log-figure-known {the number after the name} -body {
+    measure::log_figure "offset_mv 1.0 code 3\nfailures = 2\nreset_unknowns = 0\n" failures
+} -result 2.0
+
+test log-figure-longer-name {a longer name that ends alike is not read} -body {
+    measure::log_figure "old_failures = 7\nfailures = 0\n" failures
+} -result 0.0
+
+test log-figure-negative {a negative slack keeps its sign} -body {
+    measure::log_figure "setup_slack_ns = -0.125\n" setup_slack_ns
+} -result -0.125
+
+test log-figure-missing {a figure that is not printed fails} -body {
+    measure::log_figure "failures = 0\n" reset_unknowns
+} -returnCodes error -match glob -result {*not printed*}
+
+test log-figure-twice {a figure printed twice fails} -body {
+    measure::log_figure "failures = 0\nfailures = 3\n" failures
+} -returnCodes error -match glob -result {*2 times*}
+
+test log-figure-garbled {a figure that is not a number fails} -body {
+    measure::log_figure "failures = x\n" failures
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
