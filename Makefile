@@ -1,7 +1,7 @@
 CONFIG := signoff/intvtc.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: check test pending signoff chain bench layout crossings
+.PHONY: check test pending signoff chain bench layout crossings trim-loop
 
 # what CI runs
 check: test pending signoff
@@ -41,3 +41,11 @@ layout:
 # each block's shortest bench at the crossing corners, outside CI, e.g. make crossings BENCHES=clock_gen
 crossings:
 	tclsh crossings/run.tcl $(if $(BENCHES),-benches "$(BENCHES)")
+
+# the flow's netlist of the trim search in the fsm bench, then on the whole transistor channel at
+# each corner, outside CI
+trim-loop:
+	tclsh flow/run.tcl
+	mkdir -p build/fsm_netlist
+	SIGNOFF_DIR=build/fsm_netlist tclsh benches/fsm.tcl build/flow/results/ihp-sg13g2/trim_search/base/6_final.v
+	signoff sim trimloop/trimloop.toml trimloop --corner tt_1p20V_27C,ss_1p08V_110C,ss_1p08V_m40C,ff_1p32V_m40C -j 2

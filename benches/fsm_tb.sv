@@ -39,7 +39,12 @@ module fsm_tb;
     assign tmode = bench_drives ? bench_tmode : search_tmode;
     assign trim = bench_drives ? bench_trim : search_trim;
 
+    // the flow's netlist has its parameter built in
+`ifdef NETLIST
+    trim_search dut (
+`else
     trim_search #(.VOTES(VOTES)) dut (
+`endif
         .clk(clk), .rst_n(rst_n), .start(start), .first(search_first),
         .tmode(search_tmode), .trim(search_trim), .sdo(sdo), .done(done)
     );

@@ -123,7 +123,7 @@ rusage time totiter
 * pins in the middle of each cycle: edge, tmode1 tmode0 trim4..trim0 sdo done, and first before the edge
 echo \"# edge tmode1 tmode0 trim4 trim3 trim2 trim1 trim0 sdo done first\" > pins.dat
 let index = 1
-while index <= $last_edge
+while index < $last_edge
   let middle = 1n + index*10n + 5n
   let before = 1n + index*10n - 0.1n
   set row = \"\"
@@ -165,8 +165,8 @@ foreach line [split [read_text $log] \n] {
 
 # pins as bits, one row an edge
 set rows [measure::read_table pins.dat 11]
-if {[llength $rows] != $last_edge} {
-    error "trimloop: [llength $rows] edges read, $last_edge expected"
+if {[llength $rows] != $last_edge - 1} {
+    error "trimloop: [llength $rows] edges read, [expr {$last_edge - 1}] expected"
 }
 foreach row $rows {
     set bits [lmap level [lrange $row 1 end] {expr {$level > $vdd / 2.0}}]
@@ -197,7 +197,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set word [expr {2 * $word + [lindex $pins_at([expr {$done_edge + $bit}]) 7]}]
 }
 set done_before [lindex $pins_at([expr {$done_edge - 1}]) 8]
-set done_after [lindex $pins_at($last_edge) 8]
+set done_after [lindex $pins_at([expr {$last_edge - 1}]) 8]
 set tmode [expr {2 * [lindex $result 0] + [lindex $result 1]}]
 
 set points [lmap vin $null_inputs row [measure::read_table null.dat 2] {list $vin [lindex $row 1]}]
