@@ -42,6 +42,8 @@ set search [file join $folder search.vvp]
 if {[catch {exec tclsh [file join $root trimloop cell_models.tcl] $cells 2>@1} message]} {
     error "trimloop: cell models failed: $message"
 }
+# Every cell model that the netlist leaves unused is a root of its own, and d_cosim
+# then finds no ports, so the root is named.
 if {[catch {exec iverilog -g2012 -s trim_loop -o $search [file join $root trimloop trim_loop.v] $netlist $cells $udp 2>@1} message]} {
     error "trimloop: iverilog failed: $message"
 }
