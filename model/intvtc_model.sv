@@ -1,38 +1,39 @@
 `timescale 1ps/1ps
 
+// defaults: the model bench's parameter set at tt_1p20V_27C on commit a8d604a
 module intvtc_model #(
     // ramp pair
     parameter real vref_v = 0.25,
-    parameter real cross_ps = 2900.0,
-    parameter real ramp_ps_per_mv = 10.0,
-    parameter real bow_p_ps_per_mv2 = 0.0,
-    parameter real bow_n_ps_per_mv2 = 0.0,
-    parameter real cubic_ps_per_mv3 = 0.0,
+    parameter real cross_ps = 3340.3,
+    parameter real ramp_ps_per_mv = 10.178,
+    parameter real bow_p_ps_per_mv2 = -7.69e-5,
+    parameter real bow_n_ps_per_mv2 = 7.69e-5,
+    parameter real cubic_ps_per_mv3 = -1.82e-6,
 
     // comparators
-    parameter real delay_ps = 930.0,
-    parameter real delay_slope_p_ps_per_mv = 0.0,
-    parameter real delay_slope_n_ps_per_mv = 0.0,
-    parameter real delay_curve_p_ps_per_mv2 = 0.0,
-    parameter real delay_curve_n_ps_per_mv2 = 0.0,
+    parameter real delay_ps = 930.3,
+    parameter real delay_slope_p_ps_per_mv = -0.0255,
+    parameter real delay_slope_n_ps_per_mv = 0.0004,
+    parameter real delay_curve_p_ps_per_mv2 = -4.10e-4,
+    parameter real delay_curve_n_ps_per_mv2 = -4.32e-4,
 
     // trim divider, lift of each group in mV of ramp travel
-    parameter real trim_bit0_mv = 2.83,
-    parameter real trim_bit1_mv = 5.66,
-    parameter real trim_bit2_mv = 11.32,
-    parameter real trim_bit3_mv = 22.64,
-    parameter real trim_bit4_mv = 45.28,
-    parameter real trim_half_mv = 1.415,
-    parameter real trim_p_mv = 43.865,
+    parameter real trim_bit0_mv = 2.878,
+    parameter real trim_bit1_mv = 5.759,
+    parameter real trim_bit2_mv = 11.371,
+    parameter real trim_bit3_mv = 22.590,
+    parameter real trim_bit4_mv = 44.826,
+    parameter real trim_half_mv = 0.991,
+    parameter real trim_p_mv = 43.712,
 
     // line
-    parameter real tau_ps = 75.5,
-    parameter real zero_position = 24.5,
-    parameter real settle_ps = 2300.0,
+    parameter real tau_ps = 74.88,
+    parameter real zero_position = 23.53,
+    parameter real settle_ps = 2250.7,
 
     // offset and noise
-    parameter real offset_default_mv = 0.0,
-    parameter real noise_uv = 300.0,
+    parameter real offset_default_mv = 2.51,
+    parameter real noise_uv = 682.5,
     parameter integer seed = 1,
 
     parameter real step_ps = 10.0
@@ -52,6 +53,8 @@ module intvtc_model #(
     real offset_mv = offset_default_mv;
 
     integer noise_seed = seed;
+    integer edges = 0;
+    integer late_conversions = 0;
 
     initial begin
         code = '0;
@@ -108,8 +111,9 @@ module intvtc_model #(
         real level_p, level_n, last_p, last_n, gap_p, gap_n, last_gap_p, last_gap_n;
         real fire_p, fire_n, fraction, position;
         logic found_p, found_n;
-        integer count;
+        integer count, started;
 
+        started = edges;
         noise_p = draw_noise();
         noise_n = draw_noise();
         lift_n = lift_difference(code_bits, mode);
@@ -163,12 +167,15 @@ module intvtc_model #(
         // settled outputs, read by the next rising edge only if they are in time
         if (fire_p + settle_ps > elapsed)
             #(fire_p + settle_ps - elapsed);
+        if (edges > started)
+            late_conversions = late_conversions + 1;
         code <= thermometer(count);
         first <= (fire_p < fire_n);
     endtask
 
     // one conversion a rising edge, one noise draw a side
     always @(posedge clk) begin
+        edges = edges + 1;
         fork
             convert(trim, tmode);
         join_none
