@@ -97,12 +97,12 @@ It then sweeps the model offset from -20 to +20 steps in 0.71 mV steps, runs a s
 
 The conversion that starts with a new code reaches the search as x, so a search that counted it would put x on its trim pins and fail. The testbench also checks a start during a search and a reset in the middle of a search followed by a full search. The reset test counts the output bits that are x or z in reset before any clock edge, three cycles after reset and in a reset during a search. The testbench prints ``failures`` and ``reset_unknowns``.
 
-The planted fault ``tests/faults/highest_code_first_one.patch`` turns the search into one that counts up and keeps the highest code with ``first`` = 1, and the fsm_bench row catches it. On a copy of commit 761ecca with the patch applied, the fsm bench printed ``failures = 150``.
+The planted fault ``tests/faults/highest_code_first_one.patch`` turns the search into one that counts up and keeps the highest code with ``first`` = 1, and the fsm_bench row catches it. On a copy of commit 5b5a5de with the patch applied, the fsm bench printed ``failures = 54``.
 
 Results
 -------
 
-The fsm figures are from ``signoff sim signoff/intvtc.toml fsm`` on commit 761ecca, with the model of commit 8b3893b. The flow figures are from ``tclsh flow/run.tcl``, the first step of ``make trim-loop``, on the same commit. ``signoff sim signoff/intvtc.toml flow`` on commit 1e18072, with the same RTL, SDC and flow settings, printed the same values.
+The fsm figures are from ``signoff sim signoff/intvtc.toml fsm`` on commit 5b5a5de, whose model carries the parameter set of the model bench at tt_1p20V_27C. The flow figures are from ``tclsh flow/run.tcl``, the first step of ``make trim-loop``, on commit 761ecca, which has the same RTL, SDC and flow settings. ``signoff sim signoff/intvtc.toml flow`` on commit 1e18072, with the same RTL, SDC and flow settings, printed the same values.
 
 =============================  =======  =============
 figure                         limit    value
@@ -116,4 +116,4 @@ flow.hold_slack_fast_ns        min 0    0.1369
 flow.route_violations          0        0
 =============================  =======  =============
 
-The model's trim step measured by the testbench was 2.835 mV and its noise 0.3 mV rms, so the tolerance on the remaining null was 2.32 mV. The largest remaining null over the sweep was 1.70 mV. The fsm bench took 70 s of wall time and the flow 59 s with NUM_CORES = 2. The second step of ``make trim-loop`` runs the same testbench on the flow's ``6_final.v`` with the kit's cell models, and it also gave 0 failures and 0 unknown outputs.
+The model's trim step measured by the testbench was 2.822 mV and its noise 0.68 mV rms, so the tolerance on the remaining null was 3.46 mV. Over the sweep the remaining nulls ran from -2.60 to +1.66 mV with a mean of -0.49 mV. They lean to one side because the model's half unit lifts 0.99 mV where half a step is 1.41 mV. The fsm bench took 92 s of wall time and the flow 59 s with NUM_CORES = 2. The second step of ``make trim-loop`` runs the same testbench on the flow's ``6_final.v`` with the kit's cell models. On commit 761ecca, with the model's first cut (0.3 mV of noise), it also gave 0 failures and 0 unknown outputs.
