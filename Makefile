@@ -3,7 +3,7 @@ CORNER ?= tt_1p20V_27C
 RUN ?= build/signoff/intvtc/spec
 PYTHON_EXE ?= python3
 
-.PHONY: check test pending signoff chain bench layout crossings plots
+.PHONY: check test pending signoff chain bench layout crossings plots trim-loop
 
 # what CI runs
 check: test pending signoff
@@ -50,3 +50,11 @@ plots:
 	tclsh scripts/plots.tcl $(RUN) doc $(PLOTS)
 	test -s build/layout/vtc_core.gds || { echo "build/layout/vtc_core.gds is missing, run make layout" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/vtc_core.gds doc/vtc_core.png
+
+# the flow's netlist of the trim search in the fsm bench, then on the whole transistor channel at
+# each corner, outside CI
+trim-loop:
+	tclsh flow/run.tcl
+	mkdir -p build/fsm_netlist
+	SIGNOFF_DIR=build/fsm_netlist tclsh benches/fsm.tcl build/flow/results/ihp-sg13g2/trim_search/base/6_final.v
+	signoff sim trimloop/trimloop.toml trimloop --corner tt_1p20V_27C,ss_1p08V_110C,ss_1p08V_m40C,ff_1p32V_m40C -j 2
