@@ -16,7 +16,7 @@ The plan of the channel was reviewed before design by reviewers who had no part 
      - A sign-bit search stops on one side of the null. With +3.1 mV of untrimmed offset and -0.5 mV of arbiter offset, code 16 was kept and 3.1 mV remained.
      - serious (offset rows)
      - Both arrays carry a half unit. Core P holds 15.5 units in every mode, and core N's half unit is switched in short mode only, so the search lands within half a step of the normal-mode null. Arbiter offset under 2 ps.
-     - offset bench (``offset.trimmed_mv``) at every corner and over the 10 fixed-seed mismatch samples, where sample 3 is still open on the pending list; arbiter bench (``arbiter.offset_ps``)
+     - offset bench (``offset.trimmed_mv``) at every corner and over the 10 fixed-seed mismatch samples (offset_trimmed_mismatch); arbiter bench (``arbiter.offset_ps``)
    * - R2
      - With 5 pF on vref and ramps running to the rail, 130 to 180 fC per conversion went back into vref. The top trim step rose to 3.05 to 3.12 mV through 1 kohm.
      - serious (trim rows)
@@ -41,7 +41,7 @@ The plan of the channel was reviewed before design by reviewers who had no part 
      - At ff_1p32V_m40C the edge that should capture ``first`` also starts the reset that clears the arbiter, and the search ends at a trim end.
      - serious (trim search)
      - ``first`` is captured by a 64th sampler on the sampling edge and held through reset.
-     - chain bench prints ``first`` for every conversion and counts disagreements with the input's sign (``chain.first_errors``)
+     - chain bench prints ``first`` for every conversion and counts disagreements with the input's sign (``chain.first_errors``); the synthesized search run against the whole transistor channel at each corner (``make trim-loop``, doc/trim_loop.rst)
    * - R7
      - A Wilson of two stacked strong-inversion gate voltages put the iref pin near vss at ss_1p08V_m40C, and its cascode left the ramp source saturated only to 0.21 to 0.30 V.
      - serious (linearity, gain)
@@ -66,32 +66,32 @@ The plan of the channel was reviewed before design by reviewers who had no part 
      - A 1% bow gave 4.85 to 4.9 bits at typical, and 3% at a corner gave 3.76 bits.
      - moderate (ENOB rows)
      - Linearity is budgeted at 0.5% of full scale at typical and 2% at every corner, with full scale defined in the vtc bench.
-     - vtc rows; model ENOB rows (pending until the model exists)
+     - vtc rows; the model bench's ENOB rows enob_typical and enob_corners at every corner
    * - R12
      - A PMOS input pair sized for 2 mV sigma adds about 30 fF on the ramp node, which drops the step to 2.67 mV.
      - moderate (trim range)
      - Ctot counts the comparator gate and the switch junctions, and the ramp capacitor is sized from it.
-     - trim and gain rows (on the extracted core once it is drawn)
+     - trim and gain rows on the extracted core
    * - R13
      - A 2 x 2 um unit has 0.5% mismatch, and no half unit can be drawn below the smallest cap_cmim.
      - moderate
      - Units of 8 um² and a half unit of 2 x 2 um.
-     - trim bench over the fixed-seed mismatch run (pending)
+     - trim bench over the 10 fixed-seed mismatch samples (own rows trim_step_mismatch and trim_monotonic_mismatch)
    * - R14
      - At plus or minus 19.5 codes the stretch ENOB of 5.5 bits is out of reach from quantization alone.
      - minor (ENOB stretch)
      - None within the specification. A gain trim on the line is the first mode beyond it.
-     - ``enob_stretch`` is printed once the model exists
+     - ``enob_stretch``, printed by the model bench at typical and missed, as this finding expects
    * - R15
      - Core N 0.1 step early. In short mode N leads from code 15 on, so first is 1 at code 14 and 0 at code 15. A usual MSB-first search keeps the highest code with first = 1 and returns 14, which leaves -1.4 steps (-4.0 mV) in normal mode. Over all offsets that result lies 0.5 to 1.5 steps low.
      - serious (offset rows, trim search)
      - The search result is defined once as the lowest code with first = 0, that is the lowest code at which core N is no longer behind. It lands within half a step of the normal-mode null. ``measure::trim_search`` in the offset bench returns it, and the trim-search state machine must return the same code.
-     - tests ``search-flip-14-15`` and ``search-flip-30-31`` of ``measure::trim_search``; offset bench at every corner and over the 10 mismatch samples; the state machine's own bench (pending)
+     - tests ``search-flip-14-15`` and ``search-flip-30-31`` of ``measure::trim_search``; offset bench at every corner and over the 10 mismatch samples; the fsm bench, which sweeps the initial offset over the span and beyond and checks the code found, the word on sdo and the remaining normal-mode offset (fsm_bench), where the planted fault that keeps the highest code with first = 1 is caught
    * - R16
      - The model takes its gain from a block simulation, and a model bench that compares it with that same figure reads zero by construction. A tau 15% low then gives the model 18% more codes per mV than the channel while the row reads 0%, and a signed error of -20% passes a lone maximum.
      - serious (model gain row)
      - The model's fitted codes per mV are compared with those of a whole transistor channel run over the same 12-level staircase at the same corner, and the absolute percentage is printed.
-     - model bench (pending, with the rule in its pending line)
+     - model bench (``model.gain_error_pct``, model_gain_agreement at every corner), against the chain deck that the same bench runs at the same corner
 
 Findings on the first cut
 -------------------------
@@ -111,7 +111,7 @@ The first cut was read again after it had landed, from its netlists and from run
      - A full-scale 10.94 MHz sine at ss_1p08V_m40C. Above about +100 mV on the rising slope core P fired 5.90 ns after the clock edge and the stop path added 4.04 ns, so the code settled about 10.2 ns after the edge and the previous code was read. The tdc bench, with its stop edge from a bench source, gave 3.5 ns for that path.
      - serious (ENOB at the corners, staircase under a moving input)
      - At least 0.5 ns between the code settling and the next rising edge at every corner, for a full-scale input moving at the steepest slope of a 10 MHz sine. The tdc bench is driven from the comparator's own output stage.
-     - chain bench conversion with a moving input (``chain.settle_margin_ns``) at every corner
+     - chain bench conversion with a moving input (``chain.settle_margin_ns``) at every corner; the model reads a conversion that settles after the next edge as the previous code and counts it (``model.late_conversions``)
    * - C2
      - Comparator delay under mismatch spread from 270 to 770 ps over 10 samples at typical, so the untrimmed offset spread by tens of millivolts and one sample lay beyond the trim span.
      - serious (offset after trim over mismatch)
