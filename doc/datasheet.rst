@@ -47,13 +47,13 @@ The trim-search logic, which sits between the tester and the channel's test pins
 pin         direction  description
 ==========  =========  ===========================================================================
 clk         input      the channel's clock
-rst_n       input      reset, active low
-start       input      starts a search
+rst_n       input      reset, active low, asynchronous
+start       input      starts a search, taken at a rising clock edge that sees it high after low
 first       input      the channel's first
 tmode[1:0]  output     to the channel, short during the search and normal afterwards
 trim[4:0]   output     to the channel, the trial code during the search and the result afterwards
-sdo         output     the result, shifted out MSB first
-done        output     high from the end of the search
+sdo         output     the result, MSB first, one bit a clock cycle from the cycle in which done rises
+done        output     high from the end of the search until the next start or reset
 ==========  =========  ===========================================================================
 
 Operating conditions
@@ -131,7 +131,7 @@ Power-up
    vdd, vref at 0.25 V and the 10 uA reference current are applied, and the clock is run at 100 MHz. The benches start from the operating point with every source on, so the settling time after power-up has not been simulated. The first conversion after start-up is discarded, as in the benches.
 
 Trim search through the logic
-   The logic's tmode and trim outputs are connected to the channel, and the channel's first to the logic. rst_n is pulsed low, then start is asserted. The logic sets tmode to short and binary-searches trim[4:0] MSB first on ``first``, discarding the first conversion after each code change and taking the majority of several conversions for each bit. It keeps the lowest code with first = 0 (core N fired first). At the end of the search it returns tmode to normal with the result on trim, raises done, and shifts the result out on sdo, MSB first.
+   The logic's tmode and trim outputs are connected to the channel, and the channel's first to the logic. rst_n is pulsed low, which sets tmode to 00 and trim to 16, then start is raised. The logic sets tmode to short and binary-searches trim[4:0] MSB first on ``first``. Each trial code is held for five clock cycles. The conversion that ran on the old code and the first one on the new code are skipped, and the majority of the next three decides the bit. The result is the lowest code with first = 0 (core N no longer behind). At the 25th rising edge after the one that took start, the logic returns tmode to 00 with the result on trim and raises done. sdo then gives trim[4] at the first edge that reads done high and trim[3] to trim[0] at the four edges after it, and 0 from then on. doc/trim_search.rst describes the logic and its timing.
 
 Trim search from the tester
    The tester can make the same search by driving tmode to 01 and trim[4:0] itself and reading first. The search starts from code 31. For each bit from trim[4] down to trim[0], the bit is cleared and kept cleared if first is 0, or set again if first is 1. Each code change is made inside the reset pulse (the benches move the trim bits 0.6 ns after the rising edge), and the first conversion after every change is discarded, because a jump of 16 codes leaves about 0.3 mV in the next conversion at ss_1p08V_110C. A majority over an odd number of the following conversions gives first for each bit. The result is the lowest code with first = 0. The highest code with first = 1 would leave the offset 0.5 to 1.5 steps low.

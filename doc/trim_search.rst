@@ -8,18 +8,18 @@ When the search ends, the search returns tmode to normal with the result on the 
 Ports
 -----
 
-=========  =========  ==========================================================================
-pin        direction  description
-=========  =========  ==========================================================================
-clk        input      the channel's 100 MHz clock
-rst_n      input      reset, active low, asynchronous
-start      input      search request, taken on a rising edge of clk that sees it high after low
-first      input      the channel's ``first``, 1 when core P fired first
-tmode[1:0] output     to the channel, 01 (short) during a search, 00 (normal) otherwise
-trim[4:0]  output     to the channel, the trial code during a search, then the result
-sdo        output     the result, most significant bit first, from the cycle in which done rises
-done       output     high from the end of a search until the next start or reset
-=========  =========  ==========================================================================
+==========  =========  ==========================================================================
+pin         direction  description
+==========  =========  ==========================================================================
+clk         input      the channel's 100 MHz clock
+rst_n       input      reset, active low, asynchronous
+start       input      search request, taken on a rising edge of clk that sees it high after low
+first       input      the channel's ``first``, 1 when core P fired first
+tmode[1:0]  output     to the channel, 01 (short) during a search, 00 (normal) otherwise
+trim[4:0]   output     to the channel, the trial code during a search, then the result
+sdo         output     the result, most significant bit first, from the cycle in which done rises
+done        output     high from the end of a search until the next start or reset
+==========  =========  ==========================================================================
 
 Every register is cleared by rst_n without the clock. After reset tmode is 00, trim is 16, and sdo and done are low. A start that arrives during a search is ignored, and a start held high begins one search only.
 
