@@ -17,6 +17,8 @@ intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop s
 
 Each rising clock edge starts a reset pulse of about 0.9 ns (0.74 to 1.15 ns over the corners) that clears both ramp capacitors, the comparators, the line and the trim plates. When it ends each ramp rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 24 stages, clocks the samplers, so the code sits near 24 at zero input and rises with the input. The replica is seven stages shorter than the middle of the line, and each comparator pulls its output low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`.
 
+Three further parts sit around the channel. A real-number SystemVerilog model (model/intvtc_model.sv) takes its parameters from block simulations of the channel at each corner and runs in Icarus. A trim-search state machine (rtl/trim_search.sv, doc/trim_search.rst) finds the trim code in short mode and shifts it out to the tester, and it goes through the stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives the pins, the timing, the tester procedure and the electrical tables.
+
 ## Results
 
 Each row of the specification and of the project's own configuration is given in two views, each from its own run of the same circuits:
@@ -172,7 +174,7 @@ The arbiter's offset on the schematic is zero by symmetry. A 20-sample mismatch 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Tcl 8.6 with tcltest, and GNU make. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Magic, Tcl 8.6 with tcltest, GNU make, Icarus Verilog 13, Yosys with read_slang built in, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`. `make plots` also needs gnuplot (Debian package gnuplot-nox) and `$PYTHON_EXE` with the klayout module. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on `signoff/pending` with its reason.
 
 ## Running
 
@@ -181,7 +183,10 @@ Each command does its own set-up on a fresh machine of this kind.
 | command | what it does |
 |---|---|
 | `make chain` | the whole channel at tt_1p20V_27C: one warm-up conversion, the 12-level staircase from -140 to +140 mV and a zero-input conversion, printing each code (`code_1` to `code_12`, `code_13` at zero input), `first` and the supply power |
-| `bash .ci/run` | installs what is missing, runs the measurement tests (`make test`), prints the pending list, then `signoff run signoff/intvtc.toml` |
+| `bash .ci/run` | installs what is missing, draws the core (`make layout`), runs the measurement tests (`make test`), prints the pending list, then `signoff run` on each configuration in `signoff/` |
+| `make plots RUN=DIR` | draws doc/transfer.png, doc/transfer_residual.png, doc/trim_shifts.png and doc/model_spectrum.png from the data files of a spec run folder (default build/signoff/intvtc/spec), and doc/vtc_core.png from build/layout/vtc_core.gds; a missing file fails |
+| `make trim-loop` | outside CI: the flow, the fsm bench on the flow's netlist, then the synthesized search against the whole transistor channel at the four corners, two at a time (about 47 minutes, doc/trim_loop.rst) |
+| `make crossings` | outside CI: each block's shortest bench at the crossing corners (doc/crossings.rst) |
 
 `make bench BENCH=trim CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
@@ -209,9 +214,15 @@ The CI run of commit 39e5714 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clea
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block; `vtc_core`, `tdc` and `intvtc` are the levels above the leaf cells |
-| benches | ngspice decks, the offset command bench and the Tcl scripts that reduce bench data to figures |
-| lib | measurement procedures (least-squares linearity, trim shifts, staircase checks, offset null, trim search) |
-| scripts | generators of the delay-line netlist and its bench |
+| benches | ngspice decks, the offset, model and fsm command benches and the Tcl scripts that reduce bench data to figures |
+| layout | the Magic Tcl scripts that draw vtc_core |
+| lib | measurement procedures (least-squares linearity, trim shifts, staircase checks, offset null, trim search, sine fit, spectrum, gain comparison) |
+| scripts | generators of the delay-line netlist and its bench, the results table and the datasheet's plots |
+| model | the real-number model of the channel and its Icarus testbench |
+| rtl | the trim-search state machine |
+| flow | the OpenROAD flow's settings, SDC and timing report for the trim search |
+| trimloop | the trim loop's configuration, bench and cell-model script, outside CI |
+| crossings | the configuration and script of the crossings run, outside CI |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement procedures, and the planted faults |
-| doc | design review and design notes |
+| doc | datasheet, design review, design notes, the drawn core, the trim search, the trim loop and the crossings run, with the datasheet's plots |
