@@ -118,7 +118,7 @@ The input mux is under 300 ohm in every mode (``input_mux.ron_ohm`` from 34.5 oh
 Trim
 ----
 
-Core N's array lifts its ramp by vref times the selected share of the ramp node's capacitance, while core P's lift stays at 15.5 units. In normal mode the input-referred offset therefore moves by (trim - 15.5) steps, and the shift rises with the code. The mean step over the 31 steps is 2.72 to 2.89 mV at the four corners (run E). Because the step is a capacitor ratio times vref, it moves little with supply, temperature and process. In short mode core N's half unit is added, so a search on ``first`` flips half a step before the normal-mode null, and the offset left after trim lies within half a step.
+Core N's array lifts its ramp by vref times the selected share of the ramp node's capacitance, while core P's lift stays at 15.5 units. In normal mode the input-referred offset therefore moves by (trim - 15.5) steps, and the shift rises with the code. The mean step over the 31 steps is 2.72 to 2.89 mV at the four corners (run E). Because the step is a capacitor ratio times vref, it moves little with supply, temperature and process. In short mode core N's half unit is added, so a search on ``first`` flips before the normal-mode null. The shift between the two modes is 0.96 to 0.99 mV at the four corners (``model.trim_half_mv``, run E), about 0.35 of a step rather than the half step that the unit's area gives, so the search lands between 0.35 of a step below and 0.65 of a step above the null. The offset left after trim is within 1.4 mV at every corner (Offset).
 
 .. image:: trim_shifts.png
 
@@ -150,17 +150,18 @@ Each figure comes from one of these runs:
 =====  ======================================================================================  ==========
 run    command                                                                                 view
 =====  ======================================================================================  ==========
-E      ``signoff run signoff/intvtc.toml`` in the clean-clone CI run of commit 77a65af         extracted
-       (``HOME=$(mktemp -d) CI=true bash .ci/run``)
+E      ``signoff run signoff/intvtc.toml`` in the clean-clone CI run of commit 55eb7aa         extracted,
+       (``HOME=$(mktemp -d) CI=true bash .ci/run``), whose figures for the channel's rows      model,
+       are the same, value for value, as those of the CI run of commit 77a65af                 logic
 S      ``signoff sim signoff/intvtc.toml bias vtc comparator comparator_threshold trim         schematic
        offset chain --schematic -j 8`` on commit de5c441, the same circuits
 B      ``signoff sim signoff/intvtc.toml clock_gen arbiter input_mux tdc --samples 0 -j 8``    schematic
        on commit e447e7b
-P      the clean-clone CI run of commit 4bf5320, whose figures are the same as run E's at      extracted
-       the precision given here
+L      ``make trim-loop`` on commit 761ecca (doc/trim_loop.rst)                                extracted,
+                                                                                               logic
 =====  ======================================================================================  ==========
 
-In the extracted view, vtc_core is simulated from its C-only extraction in every bench that holds it, and the other blocks from their schematics. Unless a table says otherwise, extracted figures are from run E and schematic figures from run S. The plots are drawn by ``make plots`` from the data files of run P.
+In the extracted view, vtc_core is simulated from its C-only extraction in every bench that holds it, and the other blocks from their schematics. The model takes its parameters from the same extracted core. Unless a table says otherwise, extracted, model and logic figures are from run E and schematic figures from run S. The plots are drawn by ``make plots`` from the data files of run E.
 
 Transfer
 ~~~~~~~~
@@ -268,39 +269,62 @@ The comparator delay is missed at every corner, and at typical against the proje
 Model
 ~~~~~
 
-The model's rows are an ENOB of at least 4.8 bits at typical (5.5 bits as a stretch) and 3.8 bits at every corner for a 10 MHz full-scale sine at 100 MS/s, and a conversion gain within 5% of the whole transistor channel's at the same corner.
+model/intvtc_model.sv is a real-number SystemVerilog model of the channel for system simulation in Icarus. It has the channel's pins, with the analog pins as real ports in volts, and the channel's timing: the code and ``first`` of the conversion started at one rising edge change when they settle, and a conversion that would settle after the next rising edge is read there as the previous code. Its parameters are taken at each corner by the model bench from block simulations of the extracted core and the schematic blocks: the core's transfer with its curvature and each comparator's delay against the input level (the vtc deck), the weight of each trim bit and the shift of short mode (``benches/trim_bits.sp``), the line's stage delay and zero position (``benches/line.sp``), and the input-referred noise (``benches/noise.sp``). The module's defaults are the parameter set at tt_1p20V_27C.
 
-=============  =========================  ============================  =========================  ===============================
-corner         gain (ps/mV)               gain against transistors (%)  ENOB (bit)                 noise, .noise estimate (uV rms)
-=============  =========================  ============================  =========================  ===============================
-tt_1p20V_27C   (model bench run pending)  (model bench run pending)     (model bench run pending)  (model bench run pending)
-ss_1p08V_110C  (model bench run pending)  (model bench run pending)     (model bench run pending)  (model bench run pending)
-ss_1p08V_m40C  (model bench run pending)  (model bench run pending)     (model bench run pending)  (model bench run pending)
-ff_1p32V_m40C  (model bench run pending)  (model bench run pending)     (model bench run pending)  (model bench run pending)
-=============  =========================  ============================  =========================  ===============================
+The model's ENOB is taken from 1024 conversions of a coherent full-scale sine of 103 cycles (10.06 MHz, ±150 mV differential) by a least-squares sine fit. Its conversion gain is compared with a whole-channel transistor run of the chain deck, made by the same bench at the same corner, as the absolute difference of the least-squares codes per mV over the 12-level staircase.
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise, input-referred, and not a simulation of the clocked channel. The model's output spectrum at typical is drawn by ``make plots`` once the model bench has written it (model bench run pending).
+==========================================  ===========  ============  =============  =============  =============
+figure                                      limit        tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
+==========================================  ===========  ============  =============  =============  =============
+ENOB (bit)                                  see below    5.273         4.866          5.056          5.307
+SINAD (dB)                                               33.51         31.06          32.20          33.71
+sine amplitude (codes)                                   20.34         15.32          16.72          23.46
+gain against the transistors (%)            at most 5    1.132         0.000          0.876          2.785
+model codes per mV                                       0.13503       0.10220        0.11071        0.15714
+transistor codes per mV                                  0.13352       0.10220        0.10975        0.15288
+conversions read late                                    0             0              0              0
+noise, .noise estimate (uV rms)                          682.5         800.2          589.8          587.3
+core gain (ps/mV)                                        10.166        10.691         11.654         9.548
+stage delay tau (ps)                                     74.88         104.68         104.45         60.67
+zero position (codes)                                    23.53         23.38          23.30          23.37
+comparator delay at zero input (ps)                      930           1058           1105           794
+trim step (mV)                                           2.824         2.882          2.905          2.752
+short-mode shift (mV)                                    0.993         0.985          0.961          0.982
+untrimmed offset (mV)                                    2.510         2.324          2.469          2.591
+core P's fire to the code settled (ps)                   2251          3170           3177           1787
+==========================================  ===========  ============  =============  =============  =============
+
+The ENOB limit is 4.8 bits at tt_1p20V_27C and 3.8 bits at every corner. The stretch limit of 5.5 bits at typical is missed, because about ±20 codes for the full-scale input leave quantization alone near 5.3 bits. The remaining gain difference comes from the stage delay, which the model takes over the taps that the start edge passes before the samplers' clock, and which is 1.6 to 3% shorter than the delay implied by the chain's code slope.
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise, input-referred, and not a simulation of the clocked channel. It adds the comparator's output noise at its crossing point, integrated from 100 kHz to 100 GHz and divided by its low-frequency gain, and the ramp source's current noise integrated on the ramp node over the ramp time, for each side. The estimate exceeds the plan's budget of 0.7 mV at ss_1p08V_110C. The model draws a seeded normal sample of it for each side and conversion.
+
+.. image:: model_spectrum.png
 
 Trim-search logic
 ~~~~~~~~~~~~~~~~~
 
-===========================================  ==========  =========================
+rtl/trim_search.sv is described in doc/trim_search.rst. It is checked by the fsm bench around the model, which sweeps the initial offset over the trim span and beyond both ends, checks the code found, the word on sdo and the offset left in normal mode, and repeats a search after a reset in the middle of one. It goes through the stock OpenROAD flow at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners.
+
+===========================================  ==========  ======
 figure                                       limit       value
-===========================================  ==========  =========================
-conversions for each bit                                 (fsm bench run pending)
-search time (clock cycles)                               (fsm bench run pending)
-failed checks of the self-checking bench     0           (fsm bench run pending)
-outputs unknown after reset                  0           (fsm bench run pending)
-setup slack, slow corner, 5% derate (ns)     at least 0  (flow run pending)
-hold slack, slow corner, 5% derate (ns)      at least 0  (flow run pending)
-setup slack, fast corner, 5% derate (ns)     at least 0  (flow run pending)
-hold slack, fast corner, 5% derate (ns)      at least 0  (flow run pending)
-violations after detailed routing            0           (flow run pending)
-===========================================  ==========  =========================
+===========================================  ==========  ======
+conversions counted for each bit                         3
+conversions skipped after each code change               2
+search time (clock cycles)                               25
+failed checks of the self-checking bench     0           0
+outputs unknown after reset                  0           0
+setup slack, slow corner, 5% derate (ns)     at least 0  0.3474
+hold slack, slow corner, 5% derate (ns)      at least 0  0.2334
+setup slack, fast corner, 5% derate (ns)     at least 0  0.3235
+hold slack, fast corner, 5% derate (ns)      at least 0  0.1369
+violations after detailed routing            0           0
+===========================================  ==========  ======
+
+The synthesized search, run against the whole transistor channel at each corner (run L), found the same code as the offset bench at every corner and left -1.404, 1.254, 1.234 and -1.187 mV at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C.
 
 Drawn core
 ----------
 
-vtc_core holds both ramp cores with their comparators, both ramp capacitors and both trim arrays, with the capacitors in common centroid. It covers 62592 um², and its extraction adds 2408 fF of wiring (``signoff run signoff/vtc_core.toml`` in the CI run of run E). doc/vtc_core.rst describes the layout.
+vtc_core holds both ramp cores with their comparators, both ramp capacitors and both trim arrays, with the capacitors in common centroid. It covers 62592 um², and its extraction adds 2408 fF of wiring (``signoff run signoff/vtc_core.toml`` in run E). doc/vtc_core.rst describes the layout.
 
 .. image:: vtc_core.png
