@@ -147,7 +147,7 @@ The comparator's delay (0.5 ns at every corner, 0.35 ns at typical) and the trim
 
 ### Model, trim search and flow
 
-The rows added with the model, the trim search, its flow and the line's zero-input code, from `signoff run signoff/intvtc.toml` in the clean-clone CI run of commit 55eb7aa on 2026-12-23 (`HOME=$(mktemp -d) CI=true bash .ci/run`, exit 0). Its figures for every row of the table above are the same, value for value, as those of the run of commit 77a65af (75 figures). The model's figures come from the model bench, whose block runs and whole-channel run use the extracted core. The fsm and flow rows run once, on no corner, and are listed at tt_1p20V_27C, where the locked rows put them.
+The rows added with the model, the trim search, its flow and the line's zero-input code are given below, from `signoff run signoff/intvtc.toml` in the clean-clone CI run of commit 55eb7aa on 2026-12-23 (`HOME=$(mktemp -d) CI=true bash .ci/run`, exit 0). Its figures for every row of the table above are the same, value for value, as those of the run of commit 77a65af (75 figures). The model's figures come from the model bench, whose block runs and whole-channel run use the extracted core. The fsm and flow rows run once, on no corner, and are listed at tt_1p20V_27C, where the locked rows put them.
 
 | row | limit | unit | where | figure | view | status |
 |---|---|---|---|---|---|---|
@@ -173,9 +173,9 @@ The rows added with the model, the trim search, its flow and the line's zero-inp
 | tdc_zero_code | at least 22, at most 41 |  | ss_1p08V_m40C | 24 | schematic (tdc bench) | met |
 | tdc_zero_code | at least 22, at most 41 |  | ff_1p32V_m40C | 23 | schematic (tdc bench) | met |
 
-The stretch ENOB of 5.5 bits is out of reach from quantization alone at about ±20 codes for the full-scale input (doc/design_review.rst, R14). The model's parameters, its noise estimate (a .noise estimate, 0.59 to 0.80 mV rms input-referred) and its spectrum are in doc/datasheet.rst. The trim search (doc/trim_search.rst) holds each trial code for five cycles, skips two conversions after each change and takes the majority of three, and a search takes 25 cycles. The synthesized search, run against the whole transistor channel at each corner by `make trim-loop` on commit 761ecca, found the offset bench's code at all four corners and left -1.40 to +1.25 mV (doc/trim_loop.rst).
+At ss_1p08V_110C the model's staircase reads 8 to 37, each code one below the chain run's 9 to 38 in the same bench, so the two fitted slopes are equal and the gain difference prints 0. The stretch ENOB of 5.5 bits is out of reach from quantization alone at about ±20 codes for the full-scale input (doc/design_review.rst, R14). The model's parameters, its noise estimate (a .noise estimate, 0.59 to 0.80 mV rms input-referred) and its spectrum are in doc/datasheet.rst. The trim search (doc/trim_search.rst) holds each trial code for five cycles, skips two conversions after each change and takes the majority of three, and a search takes 25 cycles. The synthesized search, run against the whole transistor channel at each corner by `make trim-loop` on commit 761ecca, found the offset bench's code at all four corners and left -1.40 to +1.25 mV (doc/trim_loop.rst).
 
-Four planted faults are caught in the same run: core N's two top trim bits swapped (spec:trim_monotonic), the offset replica built ten stages short (spec:tdc_zero_code; it also moves the model's zero code from 23 to 13 and its ENOB at tt_1p20V_27C from 5.27 to 2.54 bits, in a model bench run of a patched copy), the search keeping the highest code with first = 1 (spec:fsm_bench), and one trim unit on the wrong plate in the drawn core (lvs of signoff/vtc_core.toml).
+Four planted faults are caught in the same run: core N's two top trim bits swapped (spec:trim_monotonic), the offset replica built ten stages short (spec:tdc_zero_code; it also moves the model's zero code from 23 to 13 and its ENOB at tt_1p20V_27C from 5.27 to 2.54 bits, in a model bench run at tt_1p20V_27C of a patched copy of commit d4fb806), the search keeping the highest code with first = 1 (spec:fsm_bench), and one trim unit on the wrong plate in the drawn core (lvs of signoff/vtc_core.toml).
 
 ### Block benches
 
@@ -222,7 +222,7 @@ Each command does its own set-up on a fresh machine of this kind.
 
 The chain bench is the long one. Its present deck took 0.44 of the previous deck's CPU time in one `signoff sim` run of both side by side at tt_1p20V_27C (598 against 1362 s of ngspice's analysis time, doc/design_notes.rst, chain bench CPU time). In the clean-clone CI run of commit 77a65af it took 606, 572, 574 and 608 s at tt_1p20V_27C, ss_1p08V_110C, ss_1p08V_m40C and ff_1p32V_m40C on the extracted core (from the times of the files in each run folder), and its time-out is 30 minutes. The trim, vtc, offset and threshold decks now use the chain bench's integration, which took about half of the CPU time of their previous decks in a side-by-side run (doc/design_notes.rst, bench CPU time).
 
-The clean-clone CI run of commit 55eb7aa (`HOME=$(mktemp -d) CI=true bash .ci/run` with shared/ beside it, exit 0, 2026-12-23) took 35.5 minutes of wall time on eight cores, with nothing else running: 75 tests passed, intvtc OPEN with every failed row on `signoff/pending` (spec stage 1644 s, faults 393 s), and vtc_core PASS. The model bench took 9.4 to 10.0 minutes a corner in a separate run, with its whole-channel run beside its block runs, and its time-out is 40 minutes. The run before it, of commit d02b66f (38.9 minutes, spec stage 1804 s), read the same figures and failed only because the short-replica fault patch had lost its opening lines, which commit 55eb7aa restores. Earlier runs of the channel alone: commit 39e5714, 31.3 minutes; commit 79205eb, 25.7 minutes.
+The clean-clone CI run of commit 55eb7aa (`HOME=$(mktemp -d) CI=true bash .ci/run` with shared/ beside it, exit 0, 2026-12-23) took 35.5 minutes of wall time on eight cores, with nothing else running: 75 tests passed, intvtc OPEN with every failed row on `signoff/pending` (spec stage 1644 s, faults 393 s), and vtc_core PASS. The model bench took 9.4 to 10.0 minutes a corner in a separate `signoff sim` run of commit d4fb806 at the four corners, with its whole-channel run beside its block runs, and its time-out is 40 minutes. The run before it, of commit d02b66f (38.9 minutes, spec stage 1804 s), read the same figures and failed only because the short-replica fault patch had lost its opening lines, which commit 55eb7aa restores. Earlier runs of the channel alone: commit 39e5714, 31.3 minutes; commit 79205eb, 25.7 minutes.
 
 ## Pins
 
