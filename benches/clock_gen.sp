@@ -29,36 +29,15 @@ xrstb8 rstb_tdc rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * estimated wiring
 crstb rstb 0 5f
 
-* plate loads: twelve trim group switch gates
-xplate1 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate2 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate3 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate4 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate5 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate6 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate7 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate8 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate9 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate10 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate11 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplate12 0 plate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* plate and plateb loads: both trim arrays' switch logic, wired as in vtc_core
+* core p at its fixed 15.5 units, core n at code 16 in normal mode, tops on the ramp capacitors
+vref vref 0 0.25
+xtrimp vdd 0 topp vref plate plateb 0 vdd vdd vdd vdd vdd trim_array
+xtrimn vdd 0 topn vref plate plateb vdd 0 0 0 0 0 trim_array
+ctopp topp 0 0.47p
+ctopn topn 0 0.47p
 * estimated wiring
 cplate plate 0 5f
-
-* plateb loads: twelve trim group switch gates
-xplateb1 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb2 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb3 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb4 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb5 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb6 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb7 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb8 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb9 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb10 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb11 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xplateb12 0 plateb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-* estimated wiring
 cplateb plateb 0 5f
 
 .save v(vdd) v(clk) v(rst) v(plate)
