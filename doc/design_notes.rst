@@ -18,6 +18,8 @@ Ramp switch drop
 Overshoot after quartering the Wilson output
    To save current, the Wilson's diode and output device were cut to a quarter of iref, which slowed the vbp pole and raised ``bias.overshoot_pct`` to 6.6% at typical and 7.9% at ss_1p08V_110C. The compensation device on the pin was doubled to 80 um by 4 um, and the overshoot is now 0.10 to 0.15%.
 
+   That bench hung one ramp core on vbp and vbc. Loaded as in the channel, with both ramp cores, both comparators on vbt and the line's 88 foot gates on vbl, it gives 7.65% at tt_1p20V_27C, 8.49% at ss_1p08V_110C, 7.78% at ss_1p08V_m40C and 6.54% at ff_1p32V_m40C (``signoff sim signoff/intvtc.toml bias --samples 0`` on commit 64fc0a2), which leaves 1.5 points of margin at ss_1p08V_110C. Copies of that deck at tt_1p20V_27C with one group of loads at a time put it on the second ramp core (7.66%), while the comparators or the feet alone leave the 0.11% of the single core.
+
 vbl fed from the Wilson output, tried and dropped
    At ss_1p08V_m40C vbp (0.63 V) fell below vbl (0.65 V), the output device lost its headroom and the pin went to -3.5 V. vbl keeps its own cascoded 10 uA copy.
 

@@ -127,3 +127,8 @@ The first cut was read again after it had landed, from its netlists and from run
      - minor
      - Every bench drives clk from a 50 ohm source with 50 ps edges.
      - every bench that has a clock
+   * - D1
+     - The bias bench hung one ramp core on vbp and vbc and nothing on vbt or vbl, while the channel hangs both ramp sources and their cascodes on vbp and vbc (about 1.8 times the gate area), both comparators' tails on vbt and the line's 88 foot gates on vbl. Its overshoot of 0.11 to 0.50% (CI run of commit 77a65af) belonged to a faster vbp pole than the channel's.
+     - moderate (bias_stability)
+     - The bias bench loads every line as the channel does. The second ramp core slows the vbp pole, and the overshoot rises to 6.54 to 8.49% over the four corners (``signoff sim signoff/intvtc.toml bias --samples 0`` on commit 64fc0a2), within the row, so the bias block is unchanged.
+     - bias_stability at every corner on the bias bench with the channel's loads (``bias.overshoot_pct``)
