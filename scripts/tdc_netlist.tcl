@@ -35,6 +35,33 @@ proc tree_input_dummy {name node} {
     emit "xm${name}n vss $node vss vss sg13_lv_nmos w=1u l=0.13u ng=1"
 }
 
+# planned floorplan, for the estimated wiring
+# one row of 88 stage columns at a 5 um pitch: the replica, the head, then the line, each line
+# stage with its sampler above its taps. the trees run in channels above and below the row, as
+# mirror images, with their drivers at the head's end
+set pitch 5.0
+set row_columns [expr {$replica_stages + 64}]
+
+# per um of wire with its neighbours, the flow platform's layer rc for ihp-sg13g2
+array set fF_per_um {metal2 0.169 metal3 0.183}
+
+proc wire {node length layer} {
+    set farads [format %.2f [expr {$length * $::fF_per_um($layer)}]]
+    emit "cwire_$node $node vss ${farads}f"
+}
+
+# tap: 2 um across to the next stage's gates and 5 um up into the sampler's input pair
+set tap_um 7.0
+# leaf: across its eight samplers' clocks, with a 3 um drop from the driver and 1 um into each
+set leaf_um [expr {7 * $pitch + 3 + 8}]
+# trunk: from the drivers to the farthest leaf driver, mid-way along the last group of eight
+# columns, with a 3 um drop to each of the eight
+set trunk_um [expr {7.5 * 8 * $pitch + 8 * 3}]
+# first branch: between the tree's first two drivers, side by side
+set branch_um 10.0
+# reset and vbl: the length of the row, with a 1 um drop into each stage
+set row_um [expr {$row_columns * ($pitch + 1)}]
+
 set codes {}
 for {set k 0} {$k < 63} {incr k} {
     lappend codes code$k
@@ -46,7 +73,7 @@ emit ""
 emit "* reset buffer, 2u/1u on the pin"
 emit "xmrsta reset_bar rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1"
 emit "xmrstb reset_bar rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1"
-emit "* drives all 96 stage resets"
+emit "* drives the 88 stage resets and the row's wire"
 emit "xmrstc reset reset_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4"
 emit "xmrstd reset reset_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2"
 emit ""
@@ -123,6 +150,30 @@ for {set k 0} {$k < 63} {incr k} {
     emit "xsampler$k vdd vss stop_leaf[expr {$k / 8}] line_p[expr {$k + 1}] line_n[expr {$k + 1}] code$k sampler"
 }
 emit "xsampler63 vdd vss stop_leaf7 pfirst pfirstb first sampler"
+emit ""
+
+emit "* estimated wiring from the planned floorplan"
+wire reset $row_um metal2
+wire reset_bar $branch_um metal2
+wire vbl $row_um metal2
+foreach node {start_n start_p stop_n stop_p head_p head_n} {
+    wire $node $tap_um metal2
+}
+for {set k 1} {$k < 64} {incr k} {
+    wire line_p$k $tap_um metal2
+    wire line_n$k $tap_um metal2
+}
+for {set k 1} {$k <= $replica_stages} {incr k} {
+    wire replica_p$k $tap_um metal2
+    wire replica_n$k $tap_um metal2
+}
+foreach name {start stop} {
+    wire ${name}_tree1 $branch_um metal2
+    wire ${name}_tree2 $trunk_um metal3
+    for {set j 0} {$j < 8} {incr j} {
+        wire ${name}_leaf$j $leaf_um metal2
+    }
+}
 emit ""
 emit ".ends tdc"
 
