@@ -28,7 +28,7 @@ chain staircase of the whole channel at 100 MS/s
 * clock edge, near core P's earliest crossing, so P decides on a full-scale input at every corner
 .param ramp_slope = 9.42e6
 .param ramp_end = 0.150
-.param ramp_start = {ramp_end - ramp_slope*3.85e-9}
+.param ramp_start = {ramp_end - ramp_slope*4.55e-9}
 
 * supply, reference current and vref
 vdd vdd 0 {vdd}
@@ -38,35 +38,35 @@ rvref cm_source vref 1k
 
 * warm-up at zero, twelve levels, zero, then the ramp up to +150 mV at 4 ns into its period
 vinp p_source 0 pwl(0 {vcm}
-+ 11.10n {vcm + 0/2} 11.15n {vcm + lv1/2}
-+ 21.10n {vcm + lv1/2} 21.15n {vcm + lv2/2}
-+ 31.10n {vcm + lv2/2} 31.15n {vcm + lv3/2}
-+ 41.10n {vcm + lv3/2} 41.15n {vcm + lv4/2}
-+ 51.10n {vcm + lv4/2} 51.15n {vcm + lv5/2}
-+ 61.10n {vcm + lv5/2} 61.15n {vcm + lv6/2}
-+ 71.10n {vcm + lv6/2} 71.15n {vcm + lv7/2}
-+ 81.10n {vcm + lv7/2} 81.15n {vcm + lv8/2}
-+ 91.10n {vcm + lv8/2} 91.15n {vcm + lv9/2}
-+ 101.10n {vcm + lv9/2} 101.15n {vcm + lv10/2}
-+ 111.10n {vcm + lv10/2} 111.15n {vcm + lv11/2}
-+ 121.10n {vcm + lv11/2} 121.15n {vcm + lv12/2}
-+ 131.10n {vcm + lv12/2} 131.15n {vcm + 0/2}
-+ 141.10n {vcm + 0/2} 141.15n {vcm + ramp_start/2} 145.00n {vcm + ramp_end/2})
++ 10.40n {vcm + 0/2} 10.45n {vcm + lv1/2}
++ 20.40n {vcm + lv1/2} 20.45n {vcm + lv2/2}
++ 30.40n {vcm + lv2/2} 30.45n {vcm + lv3/2}
++ 40.40n {vcm + lv3/2} 40.45n {vcm + lv4/2}
++ 50.40n {vcm + lv4/2} 50.45n {vcm + lv5/2}
++ 60.40n {vcm + lv5/2} 60.45n {vcm + lv6/2}
++ 70.40n {vcm + lv6/2} 70.45n {vcm + lv7/2}
++ 80.40n {vcm + lv7/2} 80.45n {vcm + lv8/2}
++ 90.40n {vcm + lv8/2} 90.45n {vcm + lv9/2}
++ 100.40n {vcm + lv9/2} 100.45n {vcm + lv10/2}
++ 110.40n {vcm + lv10/2} 110.45n {vcm + lv11/2}
++ 120.40n {vcm + lv11/2} 120.45n {vcm + lv12/2}
++ 130.40n {vcm + lv12/2} 130.45n {vcm + 0/2}
++ 140.40n {vcm + 0/2} 140.45n {vcm + ramp_start/2} 145.00n {vcm + ramp_end/2})
 vinn n_source 0 pwl(0 {vcm}
-+ 11.10n {vcm - 0/2} 11.15n {vcm - lv1/2}
-+ 21.10n {vcm - lv1/2} 21.15n {vcm - lv2/2}
-+ 31.10n {vcm - lv2/2} 31.15n {vcm - lv3/2}
-+ 41.10n {vcm - lv3/2} 41.15n {vcm - lv4/2}
-+ 51.10n {vcm - lv4/2} 51.15n {vcm - lv5/2}
-+ 61.10n {vcm - lv5/2} 61.15n {vcm - lv6/2}
-+ 71.10n {vcm - lv6/2} 71.15n {vcm - lv7/2}
-+ 81.10n {vcm - lv7/2} 81.15n {vcm - lv8/2}
-+ 91.10n {vcm - lv8/2} 91.15n {vcm - lv9/2}
-+ 101.10n {vcm - lv9/2} 101.15n {vcm - lv10/2}
-+ 111.10n {vcm - lv10/2} 111.15n {vcm - lv11/2}
-+ 121.10n {vcm - lv11/2} 121.15n {vcm - lv12/2}
-+ 131.10n {vcm - lv12/2} 131.15n {vcm - 0/2}
-+ 141.10n {vcm - 0/2} 141.15n {vcm - ramp_start/2} 145.00n {vcm - ramp_end/2})
++ 10.40n {vcm - 0/2} 10.45n {vcm - lv1/2}
++ 20.40n {vcm - lv1/2} 20.45n {vcm - lv2/2}
++ 30.40n {vcm - lv2/2} 30.45n {vcm - lv3/2}
++ 40.40n {vcm - lv3/2} 40.45n {vcm - lv4/2}
++ 50.40n {vcm - lv4/2} 50.45n {vcm - lv5/2}
++ 60.40n {vcm - lv5/2} 60.45n {vcm - lv6/2}
++ 70.40n {vcm - lv6/2} 70.45n {vcm - lv7/2}
++ 80.40n {vcm - lv7/2} 80.45n {vcm - lv8/2}
++ 90.40n {vcm - lv8/2} 90.45n {vcm - lv9/2}
++ 100.40n {vcm - lv9/2} 100.45n {vcm - lv10/2}
++ 110.40n {vcm - lv10/2} 110.45n {vcm - lv11/2}
++ 120.40n {vcm - lv11/2} 120.45n {vcm - lv12/2}
++ 130.40n {vcm - lv12/2} 130.45n {vcm - 0/2}
++ 140.40n {vcm - 0/2} 140.45n {vcm - ramp_start/2} 145.00n {vcm - ramp_end/2})
 rinp p_source vinp 1k
 rinn n_source vinn 1k
 rfrcp cm_source frcp 1k

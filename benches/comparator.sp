@@ -12,13 +12,13 @@ rvref cm_source vref 1k
 
 * warm-up at zero input, then -150, 0 and +150 mV, each set inside the reset pulse
 vinp p_source 0 pwl(0 {vcm}
-+ 11.10n {vcm} 11.15n {vcm - 0.075}
-+ 21.10n {vcm - 0.075} 21.15n {vcm}
-+ 31.10n {vcm} 31.15n {vcm + 0.075})
++ 10.40n {vcm} 10.45n {vcm - 0.075}
++ 20.40n {vcm - 0.075} 20.45n {vcm}
++ 30.40n {vcm} 30.45n {vcm + 0.075})
 vinn n_source 0 pwl(0 {vcm}
-+ 11.10n {vcm} 11.15n {vcm + 0.075}
-+ 21.10n {vcm + 0.075} 21.15n {vcm}
-+ 31.10n {vcm} 31.15n {vcm - 0.075})
++ 10.40n {vcm} 10.45n {vcm + 0.075}
++ 20.40n {vcm + 0.075} 20.45n {vcm}
++ 30.40n {vcm} 30.45n {vcm - 0.075})
 rinp p_source vinp 1k
 rinn n_source vinn 1k
 rfrcp cm_source frcp 1k
@@ -39,7 +39,14 @@ rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
-xclock vdd 0 clk rst rstb plate plateb clock_gen
+* done as the tdc raises it, here from the bench from 8 ns after each rising edge to 0.8 ns after
+* the next, about 3 ns after the latest firing in range at ss_1p08V_m40C. It is also high from the
+* start, so that the first conversion follows a reset
+vdone done_source 0 pulse(0 {vdd} 1.8n 50p 50p 7.15n 10n)
+xdonep done done_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdonen done done_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+xclock vdd 0 clk done rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 
 * vref decoupling, 4 x 7.5 pF

@@ -45,7 +45,7 @@ proc convert {name header code mode inputs} {
     set previous 0.0
     set index 1
     foreach vin $inputs {
-        set start [expr {$period_ns * $index + 1.1}]
+        set start [expr {$period_ns * $index + 0.4}]
         foreach {points sign} {points_p 1 points_n -1} {
             append $points [format " %.3fn %.6f %.3fn %.6f" $start [expr {0.25 + $sign * $previous / 2000.0}] \
                 [expr {$start + 0.05}] [expr {0.25 + $sign * $vin / 2000.0}]]
@@ -85,7 +85,14 @@ rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
-xclock vdd 0 clk rst rstb plate plateb clock_gen
+* done as the tdc raises it, here from the bench from 8 ns after each rising edge to 0.8 ns after
+* the next, about 3 ns after the latest firing in range at ss_1p08V_m40C. It is also high from the
+* start, so that the first conversion follows a reset
+vdone done_source 0 pulse(0 $vdd 1.8n 50p 50p 7.15n 10n)
+xdonep done done_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdonen done done_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+xclock vdd 0 clk done rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 xarbiter vdd 0 firep firen pfirst pfirstb arbiter
 
@@ -104,7 +111,8 @@ while conversion <= $conversions
   let edge = 1n + conversion*10n
   meas tran fire_p when v(firep)=[expr {$vdd / 2.0}] rise=1 td=\$&edge
   meas tran fire_n when v(firen)=[expr {$vdd / 2.0}] rise=1 td=\$&edge
-  let read_time = edge + 9.5n
+  * pfirst is read before the reset that done starts 8 ns after the edge clears the arbiter
+  let read_time = edge + 7.5n
   meas tran first_level find v(pfirst) at=\$&read_time
   let dt = (fire_p - fire_n)*1e12
   echo \"\$&conversion \$&dt \$&first_level\" >> $name.dat

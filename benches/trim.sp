@@ -30,37 +30,37 @@ vtmode1 tmode1 0 0
 vtmode0 tmode0 0 0
 
 * code 0 for the warm-up, 0 to 31, then 16 three times
-* each bit moves 0.6 ns after the rising edge, inside the reset pulse. Every code is measured
+* each bit moves 0.6 ns before the rising edge, inside the reset. Every code is measured
 * after a conversion at itself or a neighbour, as with a static trim, because a jump of 16
 * codes leaves up to 3 ps in the next conversion at ss_1p08V_110C
 vtrim4 trim4 0 pwl(0 0
-+ 171.60n 0 171.65n {vdd})
++ 170.40n 0 170.45n {vdd})
 vtrim3 trim3 0 pwl(0 0
-+ 91.60n 0 91.65n {vdd} 171.60n {vdd} 171.65n 0 251.60n 0 251.65n {vdd}
-+ 331.60n {vdd} 331.65n 0)
++ 90.40n 0 90.45n {vdd} 170.40n {vdd} 170.45n 0 250.40n 0 250.45n {vdd}
++ 330.40n {vdd} 330.45n 0)
 vtrim2 trim2 0 pwl(0 0
-+ 51.60n 0 51.65n {vdd} 91.60n {vdd} 91.65n 0 131.60n 0 131.65n {vdd}
-+ 171.60n {vdd} 171.65n 0 211.60n 0 211.65n {vdd} 251.60n {vdd} 251.65n 0
-+ 291.60n 0 291.65n {vdd} 331.60n {vdd} 331.65n 0)
++ 50.40n 0 50.45n {vdd} 90.40n {vdd} 90.45n 0 130.40n 0 130.45n {vdd}
++ 170.40n {vdd} 170.45n 0 210.40n 0 210.45n {vdd} 250.40n {vdd} 250.45n 0
++ 290.40n 0 290.45n {vdd} 330.40n {vdd} 330.45n 0)
 vtrim1 trim1 0 pwl(0 0
-+ 31.60n 0 31.65n {vdd} 51.60n {vdd} 51.65n 0 71.60n 0 71.65n {vdd}
-+ 91.60n {vdd} 91.65n 0 111.60n 0 111.65n {vdd} 131.60n {vdd} 131.65n 0
-+ 151.60n 0 151.65n {vdd} 171.60n {vdd} 171.65n 0 191.60n 0 191.65n {vdd}
-+ 211.60n {vdd} 211.65n 0 231.60n 0 231.65n {vdd} 251.60n {vdd} 251.65n 0
-+ 271.60n 0 271.65n {vdd} 291.60n {vdd} 291.65n 0 311.60n 0 311.65n {vdd}
-+ 331.60n {vdd} 331.65n 0)
++ 30.40n 0 30.45n {vdd} 50.40n {vdd} 50.45n 0 70.40n 0 70.45n {vdd}
++ 90.40n {vdd} 90.45n 0 110.40n 0 110.45n {vdd} 130.40n {vdd} 130.45n 0
++ 150.40n 0 150.45n {vdd} 170.40n {vdd} 170.45n 0 190.40n 0 190.45n {vdd}
++ 210.40n {vdd} 210.45n 0 230.40n 0 230.45n {vdd} 250.40n {vdd} 250.45n 0
++ 270.40n 0 270.45n {vdd} 290.40n {vdd} 290.45n 0 310.40n 0 310.45n {vdd}
++ 330.40n {vdd} 330.45n 0)
 vtrim0 trim0 0 pwl(0 0
-+ 21.60n 0 21.65n {vdd} 31.60n {vdd} 31.65n 0 41.60n 0 41.65n {vdd}
-+ 51.60n {vdd} 51.65n 0 61.60n 0 61.65n {vdd} 71.60n {vdd} 71.65n 0
-+ 81.60n 0 81.65n {vdd} 91.60n {vdd} 91.65n 0 101.60n 0 101.65n {vdd}
-+ 111.60n {vdd} 111.65n 0 121.60n 0 121.65n {vdd} 131.60n {vdd} 131.65n 0
-+ 141.60n 0 141.65n {vdd} 151.60n {vdd} 151.65n 0 161.60n 0 161.65n {vdd}
-+ 171.60n {vdd} 171.65n 0 181.60n 0 181.65n {vdd} 191.60n {vdd} 191.65n 0
-+ 201.60n 0 201.65n {vdd} 211.60n {vdd} 211.65n 0 221.60n 0 221.65n {vdd}
-+ 231.60n {vdd} 231.65n 0 241.60n 0 241.65n {vdd} 251.60n {vdd} 251.65n 0
-+ 261.60n 0 261.65n {vdd} 271.60n {vdd} 271.65n 0 281.60n 0 281.65n {vdd}
-+ 291.60n {vdd} 291.65n 0 301.60n 0 301.65n {vdd} 311.60n {vdd} 311.65n 0
-+ 321.60n 0 321.65n {vdd} 331.60n {vdd} 331.65n 0)
++ 20.40n 0 20.45n {vdd} 30.40n {vdd} 30.45n 0 40.40n 0 40.45n {vdd}
++ 50.40n {vdd} 50.45n 0 60.40n 0 60.45n {vdd} 70.40n {vdd} 70.45n 0
++ 80.40n 0 80.45n {vdd} 90.40n {vdd} 90.45n 0 100.40n 0 100.45n {vdd}
++ 110.40n {vdd} 110.45n 0 120.40n 0 120.45n {vdd} 130.40n {vdd} 130.45n 0
++ 140.40n 0 140.45n {vdd} 150.40n {vdd} 150.45n 0 160.40n 0 160.45n {vdd}
++ 170.40n {vdd} 170.45n 0 180.40n 0 180.45n {vdd} 190.40n {vdd} 190.45n 0
++ 200.40n 0 200.45n {vdd} 210.40n {vdd} 210.45n 0 220.40n 0 220.45n {vdd}
++ 230.40n {vdd} 230.45n 0 240.40n 0 240.45n {vdd} 250.40n {vdd} 250.45n 0
++ 260.40n 0 260.45n {vdd} 270.40n {vdd} 270.45n 0 280.40n 0 280.45n {vdd}
++ 290.40n {vdd} 290.45n 0 300.40n 0 300.45n {vdd} 310.40n {vdd} 310.45n 0
++ 320.40n 0 320.45n {vdd} 330.40n {vdd} 330.45n 0)
 
 * clock from a 50 ohm source with 50 ps edges
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
@@ -68,7 +68,14 @@ rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
-xclock vdd 0 clk rst rstb plate plateb clock_gen
+* done as the tdc raises it, here from the bench from 8 ns after each rising edge to 0.8 ns after
+* the next, about 3 ns after the latest firing in range at ss_1p08V_m40C. It is also high from the
+* start, so that the first conversion follows a reset
+vdone done_source 0 pulse(0 {vdd} 1.8n 50p 50p 7.15n 10n)
+xdonep done done_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdonen done done_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+xclock vdd 0 clk done rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 
 * vref decoupling, 4 x 7.5 pF

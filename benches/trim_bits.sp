@@ -17,17 +17,17 @@ rfrcp cm_source frcp 1k
 rfrcn cm_source frcn 1k
 
 * code 0 for the warm-up and once more, then 1, 2, 4, 8 and 16, then code 0 twice in short mode
-* each bit moves 0.6 ns after the rising edge, inside the reset pulse. Short mode comes last,
+* each bit moves 0.6 ns before the rising edge, inside the reset. Short mode comes last,
 * because the comparators' kickback then charges vref (30 pF through 1 kohm), which moved the
 * next normal-mode conversion by 3 ps at tt_1p20V_27C. Its second conversion is read, as in the
 * offset bench's search
 vtmode1 tmode1 0 0
-vtmode0 tmode0 0 pwl(0 0 71.60n 0 71.65n {vdd})
-vtrim0 trim0 0 pwl(0 0 21.60n 0 21.65n {vdd} 31.60n {vdd} 31.65n 0)
-vtrim1 trim1 0 pwl(0 0 31.60n 0 31.65n {vdd} 41.60n {vdd} 41.65n 0)
-vtrim2 trim2 0 pwl(0 0 41.60n 0 41.65n {vdd} 51.60n {vdd} 51.65n 0)
-vtrim3 trim3 0 pwl(0 0 51.60n 0 51.65n {vdd} 61.60n {vdd} 61.65n 0)
-vtrim4 trim4 0 pwl(0 0 61.60n 0 61.65n {vdd} 71.60n {vdd} 71.65n 0)
+vtmode0 tmode0 0 pwl(0 0 70.40n 0 70.45n {vdd})
+vtrim0 trim0 0 pwl(0 0 20.40n 0 20.45n {vdd} 30.40n {vdd} 30.45n 0)
+vtrim1 trim1 0 pwl(0 0 30.40n 0 30.45n {vdd} 40.40n {vdd} 40.45n 0)
+vtrim2 trim2 0 pwl(0 0 40.40n 0 40.45n {vdd} 50.40n {vdd} 50.45n 0)
+vtrim3 trim3 0 pwl(0 0 50.40n 0 50.45n {vdd} 60.40n {vdd} 60.45n 0)
+vtrim4 trim4 0 pwl(0 0 60.40n 0 60.45n {vdd} 70.40n {vdd} 70.45n 0)
 
 * clock from a 50 ohm source with 50 ps edges
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
@@ -35,7 +35,14 @@ rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
-xclock vdd 0 clk rst rstb plate plateb clock_gen
+* done as the tdc raises it, here from the bench from 8 ns after each rising edge to 0.8 ns after
+* the next, about 3 ns after the latest firing in range at ss_1p08V_m40C. It is also high from the
+* start, so that the first conversion follows a reset
+vdone done_source 0 pulse(0 {vdd} 1.8n 50p 50p 7.15n 10n)
+xdonep done done_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdonen done done_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+xclock vdd 0 clk done rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 
 * vref decoupling, 4 x 7.5 pF

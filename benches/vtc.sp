@@ -15,31 +15,31 @@ rvref cm_source vref 1k
 
 * warm-up, then -150 to +150 mV in 25 mV steps
 vinp p_source 0 pwl(0 {vcm - 0.075}
-+ 21.00n {vcm - 0.0750} 21.05n {vcm - 0.0625}
-+ 31.00n {vcm - 0.0625} 31.05n {vcm - 0.0500}
-+ 41.00n {vcm - 0.0500} 41.05n {vcm - 0.0375}
-+ 51.00n {vcm - 0.0375} 51.05n {vcm - 0.0250}
-+ 61.00n {vcm - 0.0250} 61.05n {vcm - 0.0125}
-+ 71.00n {vcm - 0.0125} 71.05n {vcm}
-+ 81.00n {vcm} 81.05n {vcm + 0.0125}
-+ 91.00n {vcm + 0.0125} 91.05n {vcm + 0.0250}
-+ 101.00n {vcm + 0.0250} 101.05n {vcm + 0.0375}
-+ 111.00n {vcm + 0.0375} 111.05n {vcm + 0.0500}
-+ 121.00n {vcm + 0.0500} 121.05n {vcm + 0.0625}
-+ 131.00n {vcm + 0.0625} 131.05n {vcm + 0.0750})
++ 20.40n {vcm - 0.0750} 20.45n {vcm - 0.0625}
++ 30.40n {vcm - 0.0625} 30.45n {vcm - 0.0500}
++ 40.40n {vcm - 0.0500} 40.45n {vcm - 0.0375}
++ 50.40n {vcm - 0.0375} 50.45n {vcm - 0.0250}
++ 60.40n {vcm - 0.0250} 60.45n {vcm - 0.0125}
++ 70.40n {vcm - 0.0125} 70.45n {vcm}
++ 80.40n {vcm} 80.45n {vcm + 0.0125}
++ 90.40n {vcm + 0.0125} 90.45n {vcm + 0.0250}
++ 100.40n {vcm + 0.0250} 100.45n {vcm + 0.0375}
++ 110.40n {vcm + 0.0375} 110.45n {vcm + 0.0500}
++ 120.40n {vcm + 0.0500} 120.45n {vcm + 0.0625}
++ 130.40n {vcm + 0.0625} 130.45n {vcm + 0.0750})
 vinn n_source 0 pwl(0 {vcm + 0.075}
-+ 21.00n {vcm + 0.0750} 21.05n {vcm + 0.0625}
-+ 31.00n {vcm + 0.0625} 31.05n {vcm + 0.0500}
-+ 41.00n {vcm + 0.0500} 41.05n {vcm + 0.0375}
-+ 51.00n {vcm + 0.0375} 51.05n {vcm + 0.0250}
-+ 61.00n {vcm + 0.0250} 61.05n {vcm + 0.0125}
-+ 71.00n {vcm + 0.0125} 71.05n {vcm}
-+ 81.00n {vcm} 81.05n {vcm - 0.0125}
-+ 91.00n {vcm - 0.0125} 91.05n {vcm - 0.0250}
-+ 101.00n {vcm - 0.0250} 101.05n {vcm - 0.0375}
-+ 111.00n {vcm - 0.0375} 111.05n {vcm - 0.0500}
-+ 121.00n {vcm - 0.0500} 121.05n {vcm - 0.0625}
-+ 131.00n {vcm - 0.0625} 131.05n {vcm - 0.0750})
++ 20.40n {vcm + 0.0750} 20.45n {vcm + 0.0625}
++ 30.40n {vcm + 0.0625} 30.45n {vcm + 0.0500}
++ 40.40n {vcm + 0.0500} 40.45n {vcm + 0.0375}
++ 50.40n {vcm + 0.0375} 50.45n {vcm + 0.0250}
++ 60.40n {vcm + 0.0250} 60.45n {vcm + 0.0125}
++ 70.40n {vcm + 0.0125} 70.45n {vcm}
++ 80.40n {vcm} 80.45n {vcm - 0.0125}
++ 90.40n {vcm - 0.0125} 90.45n {vcm - 0.0250}
++ 100.40n {vcm - 0.0250} 100.45n {vcm - 0.0375}
++ 110.40n {vcm - 0.0375} 110.45n {vcm - 0.0500}
++ 120.40n {vcm - 0.0500} 120.45n {vcm - 0.0625}
++ 130.40n {vcm - 0.0625} 130.45n {vcm - 0.0750})
 rinp p_source vinp 1k
 rinn n_source vinn 1k
 rfrcp cm_source frcp 1k
@@ -60,7 +60,14 @@ rclk clk_source clk 50
 
 xbias vdd 0 iref vbp vbc vbt vbl bias
 xmux vdd 0 vinp vinn vref frcp frcn tmode1 tmode0 inp inn shrt input_mux
-xclock vdd 0 clk rst rstb plate plateb clock_gen
+* done as the tdc raises it, here from the bench from 8 ns after each rising edge to 0.8 ns after
+* the next, about 3 ns after the latest firing in range at ss_1p08V_m40C. It is also high from the
+* start, so that the first conversion follows a reset
+vdone done_source 0 pulse(0 {vdd} 1.8n 50p 50p 7.15n 10n)
+xdonep done done_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdonen done done_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+xclock vdd 0 clk done rst rstb plate plateb clock_gen
 xcore vdd 0 vbp vbc vbt inp inn vref rst rstb plate plateb trim4 trim3 trim2 trim1 trim0 shrt firep firen vtc_core
 
 * vref decoupling, 4 x 7.5 pF

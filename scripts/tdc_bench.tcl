@@ -105,7 +105,12 @@ cwire_firep firep 0 8f
 cwire_pfirst pfirst 0 3f
 cwire_pfirstb pfirstb 0 3f
 
-xtdc vdd 0 vbl rst firen firep pfirst pfirstb [join $codes] first tdc
+* done into the clock generator's set gate, with the channel's wire
+xmdonep 0 done 0 vdd_bench sg13_lv_pmos w=1u l=0.13u ng=1
+xmdonen 0 done 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+cwire_done done 0 10f
+
+xtdc vdd 0 vbl rst firen firep pfirst pfirstb [join $codes] first done tdc
 
 * flip-flop inputs on every output
 "

@@ -48,13 +48,13 @@ if {[catch {exec iverilog -g2012 -s trim_loop -o $search [file join $root trimlo
     error "trimloop: iverilog failed: $message"
 }
 
-# inputs change inside the reset pulse of each null conversion
+# inputs change inside the reset before each null conversion's edge
 set points_p "0 0.25"
 set points_n "0 0.25"
 set previous 0.0
 set index [expr {$done_edge + 1}]
 foreach vin $null_inputs {
-    set time [expr {[edge $index] + 0.1}]
+    set time [expr {[edge $index] - 0.6}]
     foreach {points sign} {points_p 1 points_n -1} {
         append $points [format " %.3fn %.6f %.3fn %.6f" $time [expr {0.25 + $sign * $previous / 2000.0}] \
             [expr {$time + 0.05}] [expr {0.25 + $sign * $vin / 2000.0}]]
