@@ -1,39 +1,39 @@
 `timescale 1ps/1ps
 
-// defaults: the model bench's parameter set at tt_1p20V_27C on commit a8d604a
+// defaults: the model bench's parameter set at tt_1p20V_27C on commit d24f972
 module intvtc_model #(
     // ramp pair
     parameter real vref_v = 0.25,
-    parameter real cross_ps = 3340.3,
-    parameter real ramp_ps_per_mv = 10.178,
-    parameter real bow_p_ps_per_mv2 = -7.69e-5,
-    parameter real bow_n_ps_per_mv2 = 7.69e-5,
-    parameter real cubic_ps_per_mv3 = -1.82e-6,
+    parameter real cross_ps = 2543.7,
+    parameter real ramp_ps_per_mv = 10.149,
+    parameter real bow_p_ps_per_mv2 = -6.67e-5,
+    parameter real bow_n_ps_per_mv2 = 6.67e-5,
+    parameter real cubic_ps_per_mv3 = -2.52e-6,
 
     // comparators
-    parameter real delay_ps = 930.3,
-    parameter real delay_slope_p_ps_per_mv = -0.0255,
-    parameter real delay_slope_n_ps_per_mv = 0.0004,
-    parameter real delay_curve_p_ps_per_mv2 = -4.10e-4,
-    parameter real delay_curve_n_ps_per_mv2 = -4.32e-4,
+    parameter real delay_ps = 933.0,
+    parameter real delay_slope_p_ps_per_mv = -0.0490,
+    parameter real delay_slope_n_ps_per_mv = -0.0125,
+    parameter real delay_curve_p_ps_per_mv2 = -2.34e-4,
+    parameter real delay_curve_n_ps_per_mv2 = -2.68e-4,
 
     // trim divider, lift of each group in mV of ramp travel
-    parameter real trim_bit0_mv = 2.878,
-    parameter real trim_bit1_mv = 5.759,
-    parameter real trim_bit2_mv = 11.371,
-    parameter real trim_bit3_mv = 22.590,
-    parameter real trim_bit4_mv = 44.826,
-    parameter real trim_half_mv = 0.991,
-    parameter real trim_p_mv = 43.712,
+    parameter real trim_bit0_mv = 2.887,
+    parameter real trim_bit1_mv = 5.763,
+    parameter real trim_bit2_mv = 11.389,
+    parameter real trim_bit3_mv = 22.671,
+    parameter real trim_bit4_mv = 44.994,
+    parameter real trim_half_mv = 0.952,
+    parameter real trim_p_mv = 43.852,
 
     // line
-    parameter real tau_ps = 74.88,
-    parameter real zero_position = 23.53,
-    parameter real settle_ps = 2250.7,
+    parameter real tau_ps = 85.46,
+    parameter real zero_position = 23.19,
+    parameter real settle_ps = 2561.0,
 
     // offset and noise
-    parameter real offset_default_mv = 2.51,
-    parameter real noise_uv = 682.5,
+    parameter real offset_default_mv = 2.58,
+    parameter real noise_uv = 682.6,
     parameter integer seed = 1,
 
     parameter real step_ps = 10.0
