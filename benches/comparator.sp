@@ -10,7 +10,7 @@ iref iref 0 dc 10u
 vcm cm_source 0 {vcm}
 rvref cm_source vref 1k
 
-* warm-up at zero input, then -150, 0 and +150 mV, each set inside the reset pulse
+* warm-up at zero input, then -150, 0 and +150 mV, each set inside the reset before its edge
 vinp p_source 0 pwl(0 {vcm}
 + 10.40n {vcm} 10.45n {vcm - 0.075}
 + 20.40n {vcm - 0.075} 20.45n {vcm}

@@ -39,7 +39,7 @@ proc convert {name header code mode inputs} {
     set bits [lmap weight {16 8 4 2 1} {expr {$code & $weight ? $vdd : 0}}]
     lassign [dict get {normal {0 0} short {0 1}} $mode] tmode1 tmode0
 
-    # inputs change inside the reset pulse of each conversion
+    # inputs change inside the reset, before each conversion's edge
     set points_p "0 0.25"
     set points_n "0 0.25"
     set previous 0.0

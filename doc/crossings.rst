@@ -53,6 +53,8 @@ A block that stops working or misses a row at a crossing is mended and the case 
 Results
 -------
 
+The circuits have changed since this run: the bias chain (commit 1d30bcf), the ramp capacitor's units (commit 77a65af), the tdc's estimated wiring (commit f0144e1) and the reset at the end of the period (commit d24f972). Only the trim bench was run again, and the figures below are of the earlier circuits.
+
 ``make crossings`` on the circuits of commit f7ae04b (extracted core, bias and vtc benches) and, after the mismatch samples were left out of ``crossings/run.tcl``, ``tclsh crossings/run.tcl -benches "trim clock_gen arbiter comparator tdc" -jobs 4`` on the same circuits printed the figures below. The script ended with an error naming trim and comparator, whose rows miss. Every block converts at every crossing, and the rows that a crossing misses are the ones the corners of the locked file miss as well, except the trim's own margin rows at ff_1p08V_110C and the low end of the line at ff_1p32V_m40C_wcs.
 
 .. list-table::

@@ -17,7 +17,7 @@ Block diagram
    trim[4:0] ------------------------>|                   |
                                       +-------------------+
 
-   iref --> bias (Wilson mirror) --> vbp, vbc, vbt, vbl        clk --> clock_gen --> rst, plate
+   iref --> bias (Wilson mirror) --> vbp, vbc, vbt, vbl        clk, done (tdc) --> clock_gen --> rst, plate
 
 Core P compares its ramp with inp and core N with inn. Core P's trim array holds 15.5 units at vref in every mode, and core N's array takes trim[4:0] and, in short mode only, its half unit (shrt). The 64th sampler holds the arbiter's decision as ``first``.
 
@@ -84,19 +84,20 @@ ff_1p32V_m40C    ff           1.32 V  -40 C        bcs
 Conversion
 ----------
 
-One conversion takes one clock period. Each rising clock edge starts a reset pulse that clears both ramp capacitors, both comparators, the line and the trim plates. When the pulse ends, each ramp rises at about 100 mV/ns, and the selected trim plates move to vref shortly after, which lifts each ramp by its array's share of vref. Each comparator fires when its ramp crosses its input, so core P fires later than core N by G (vinp - vinn), with a gain G of about 10 ps/mV. Core N's edge starts the delay line, and core P's edge, delayed by a replica of 24 stages, clocks the samplers. The code is the number of stages that core N's edge has passed by then, so it sits near 24 at zero input and rises with the input. Its input-referred step is tau/G, about 7.4 mV at typical (tau of 75.5 ps in run B and G of 10.16 ps/mV in run E, both under Electrical characteristics).
+One conversion takes one clock period. Each rising clock edge ends the reset that cleared both ramp capacitors, both comparators, the line and the trim plates. Each ramp then rises at about 100 mV/ns, and the selected trim plates move to vref shortly after, which lifts each ramp by its array's share of vref. Each comparator fires when its ramp crosses its input, so core P fires later than core N by G (vinp - vinn), with a gain G of about 10 ps/mV. Core N's edge starts the delay line, and core P's edge, delayed by a replica of 24 stages, clocks the samplers. The code is the number of stages that core N's edge has passed by then, so it sits near 24 at zero input and rises with the input. Its input-referred step is tau/G, about 8.6 mV at typical (tau of 87.2 ps and G of 10.11 ps/mV, both in run E under Electrical characteristics). Once the stop tree has clocked the samplers, the tdc raises ``done``, and the clock generator starts the reset from it while the clock is low. The reset lasts until the next rising edge.
 
-The code and ``first`` of the conversion started at one rising edge are settled before the next rising edge, where they are captured. The samplers hold them through the next reset pulse.
+The code and ``first`` of the conversion started at one rising edge are settled before the next rising edge, where they are captured. The samplers hold them through the reset and the next conversion until the stop tree clocks them again.
 
-Timing of the schematic blocks (run B):
+Timing of the schematic blocks (clock generator from run S, tdc from run E):
 
 ==============================================================  ============  =============  =============  =============
 figure                                                          tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ==============================================================  ============  =============  =============  =============
-reset pulse (ns, ``clock_gen.reset_ns``)                        0.869         1.054          1.155          0.742
-reset low to plates moving (ns, ``clock_gen.gap_ns``)           0.167         0.268          0.198          0.111
-line stage delay tau (ps, ``tdc.tau_ps``)                       75.5          106.7          105.1          62.5
-core P's fire to the code settled (ns, ``tdc.settle_path_ns``)  2.30          3.18           3.19           1.77
+rising edge to reset low (ns, ``clock_gen.reset_end_ns``)       0.203         0.308          0.304          0.141
+done to reset high (ns, ``clock_gen.reset_start_ns``)           0.295         0.460          0.459          0.197
+reset low to plates moving (ns, ``clock_gen.gap_ns``)           0.170         0.272          0.281          0.111
+line stage delay tau (ps, ``tdc.tau_ps``)                       87.2          119.4          120.3          70.3
+core P's fire to the code settled (ns, ``tdc.settle_path_ns``)  2.57          3.65           3.65           2.04
 ==============================================================  ============  =============  =============  =============
 
 The code must settle at least 0.5 ns before the next rising edge for a full-scale input moving at the steepest slope of a full-scale 10 MHz sine, which the chain bench shows (``settle_margin`` under Whole channel).
@@ -118,7 +119,7 @@ The input mux is under 300 ohm in every mode (``input_mux.ron_ohm`` from 34.5 oh
 Trim
 ----
 
-Core N's array lifts its ramp by vref times the selected share of the ramp node's capacitance, while core P's lift stays at 15.5 units. In normal mode the input-referred offset therefore moves by (trim - 15.5) steps, and the shift rises with the code. The mean step over the 31 steps is 2.72 to 2.89 mV at the four corners (run E). Because the step is a capacitor ratio times vref, it moves little with supply, temperature and process. In short mode core N's half unit is added, so a search on ``first`` flips before the normal-mode null. The shift between the two modes is 0.96 to 0.99 mV at the four corners (``model.trim_half_mv``, run E), about 0.35 of a step rather than the half step that the unit's area gives, so the search lands between 0.35 of a step below and 0.65 of a step above the null. The offset left after trim is within 1.4 mV at every corner (Offset).
+Core N's array lifts its ramp by vref times the selected share of the ramp node's capacitance, while core P's lift stays at 15.5 units. In normal mode the input-referred offset therefore moves by (trim - 15.5) steps, and the shift rises with the code. The mean step over the 31 steps is 2.75 to 2.88 mV at the four corners (run E). Because the step is a capacitor ratio times vref, it moves little with supply, temperature and process. In short mode core N's half unit is added, so a search on ``first`` flips before the normal-mode null. The shift between the two modes is 0.88 to 0.95 mV at the four corners (``model.trim_half_mv``, run E), about a third of a step rather than the half step that the unit's area gives, so the search lands between a third of a step below and two thirds of a step above the null. The offset left after trim is within 1.5 mV at every corner (Offset).
 
 .. image:: trim_shifts.png
 
@@ -134,7 +135,7 @@ Trim search through the logic
    The logic's tmode and trim outputs are connected to the channel, and the channel's first to the logic. rst_n is pulsed low, which sets tmode to 00 and trim to 16, then start is raised. The logic sets tmode to short and binary-searches trim[4:0] MSB first on ``first``. Each trial code is held for five clock cycles. The conversion that ran on the old code and the first one on the new code are skipped, and the majority of the next three decides the bit. The result is the lowest code with first = 0 (core N no longer behind). At the 25th rising edge after the one that took start, the logic returns tmode to 00 with the result on trim and raises done. sdo then gives trim[4] at the first edge that reads done high and trim[3] to trim[0] at the four edges after it, and 0 from then on. doc/trim_search.rst describes the logic and its timing.
 
 Trim search from the tester
-   The tester can make the same search by driving tmode to 01 and trim[4:0] itself and reading first. The search starts from code 31. For each bit from trim[4] down to trim[0], the bit is cleared and kept cleared if first is 0, or set again if first is 1. Each code change is made inside the reset pulse (the benches move the trim bits 0.6 ns after the rising edge), and the first conversion after every change is discarded, because a jump of 16 codes leaves about 0.3 mV in the next conversion at ss_1p08V_110C. A majority over an odd number of the following conversions gives first for each bit. The result is the lowest code with first = 0. The highest code with first = 1 would leave the offset 0.5 to 1.5 steps low.
+   The tester can make the same search by driving tmode to 01 and trim[4:0] itself and reading first. The search starts from code 31. For each bit from trim[4] down to trim[0], the bit is cleared and kept cleared if first is 0, or set again if first is 1. Each code change is made inside the reset, before the rising edge that starts a conversion (the benches move the trim bits 0.6 ns before it), and the first conversion after every change is discarded, because a jump of 16 codes leaves about 0.3 mV in the next conversion at ss_1p08V_110C. A majority over an odd number of the following conversions gives first for each bit. The result is the lowest code with first = 0. The highest code with first = 1 would leave the offset 0.5 to 1.5 steps low.
 
 Programming the trim
    The result is driven onto trim[4:0] with tmode at 00, and must stay static while the channel converts.
@@ -150,15 +151,15 @@ Each figure comes from one of these runs:
 =====  ======================================================================================  ==========
 run    command                                                                                 view
 =====  ======================================================================================  ==========
-E      ``signoff run signoff/intvtc.toml`` in the clean-clone CI run of commit 55eb7aa         extracted,
-       (``HOME=$(mktemp -d) CI=true bash .ci/run``), whose figures for the channel's rows      model,
-       are the same, value for value, as those of the CI run of commit 77a65af                 logic
-S      ``signoff sim signoff/intvtc.toml bias vtc comparator comparator_threshold trim         schematic
-       offset chain --schematic -j 8`` on commit de5c441, the same circuits
-B      ``signoff sim signoff/intvtc.toml clock_gen arbiter input_mux tdc --samples 0 -j 8``    schematic
-       on commit e447e7b
-L      ``make trim-loop`` on commit 761ecca (doc/trim_loop.rst)                                extracted,
+E      ``make signoff`` (``signoff run`` on each configuration in ``signoff/``) in a clean      extracted,
+       clone of commit 176072c with an empty HOME                                              model,
                                                                                                logic
+S      ``signoff sim signoff/intvtc.toml bias vtc comparator comparator_threshold trim         schematic
+       offset chain clock_gen --schematic -j 6`` on commit d24f972, the same circuits
+B      ``signoff sim signoff/intvtc.toml clock_gen arbiter input_mux tdc --samples 0 -j 8``    schematic
+       on commit e447e7b, for the arbiter and the input mux, which have not changed since
+L      ``make trim-loop`` on commit 761ecca (doc/trim_loop.rst), before the tdc's wiring and   extracted,
+       the reset at the end of the period                                                      logic
 =====  ======================================================================================  ==========
 
 In the extracted view, vtc_core is simulated from its C-only extraction in every bench that holds it, and the other blocks from their schematics. The model takes its parameters from the same extracted core. Unless a table says otherwise, extracted, model and logic figures are from run E and schematic figures from run S. The plots are drawn by ``make plots`` from the data files of run E.
@@ -169,10 +170,10 @@ Transfer
 ===========================  =========  =========  ============  =============  =============  =============
 figure                       limit      view       tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ===========================  =========  =========  ============  =============  =============  =============
-gain (ps/mV)                 7 to 13    extracted  10.16         10.69          11.65          9.533
-gain (ps/mV)                            schematic  9.109         9.663          10.5           8.499
-linearity (% of full scale)  at most 3  extracted  0.0597        0.0883         0.0465         0.0592
-linearity (% of full scale)             schematic  0.0367        0.0916         0.0393         0.0477
+gain (ps/mV)                 7 to 13    extracted  10.11         10.67          11.62          9.494
+gain (ps/mV)                            schematic  9.086         9.649          10.48          8.484
+linearity (% of full scale)  at most 3  extracted  0.0572        0.0832         0.0632         0.0404
+linearity (% of full scale)             schematic  0.0437        0.0866         0.0394         0.0704
 ===========================  =========  =========  ============  =============  =============  =============
 
 The gain is the slope of the least-squares line of the time difference over 13 inputs from -150 to +150 mV. The linearity is the largest residual from that line in percent of full scale, which is the gain times 300 mV.
@@ -187,19 +188,19 @@ Trim range
 =====================  ===========  =========  ============  =============  =============  =============
 figure                 limit        view       tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 =====================  ===========  =========  ============  =============  =============  =============
-shift at code 0 (mV)   at most -40  extracted  -43.44        -43.70         -44.76         -42.40
-shift at code 0 (mV)                schematic  -46.87        -47.63         -48.17         -45.88
-shift at code 31 (mV)  at least 40  extracted  43.06         43.01          44.76          41.78
-shift at code 31 (mV)               schematic  46.71         47.16          48.36          45.58
-largest step (mV)      at most 3    extracted  2.884         2.900          2.979          2.832
-largest step (mV)                   schematic  3.099         3.132          3.205          3.016
+shift at code 0 (mV)   at most -40  extracted  -43.72        -44.71         -44.63         -42.68
+shift at code 0 (mV)                schematic  -46.92        -47.96         -47.80         -45.99
+shift at code 31 (mV)  at least 40  extracted  43.47         44.12          44.68          42.42
+shift at code 31 (mV)               schematic  46.92         47.53          48.00          45.95
+largest step (mV)      at most 3    extracted  2.895         2.964          2.956          2.826
+largest step (mV)                   schematic  3.119         3.165          3.192          3.031
 monotonic (1 yes)      1            extracted  1             1              1              1
 monotonic (1 yes)                   schematic  1             1              1              1
-step spread (%)        at most 2    extracted  1.808         2.952          0.1259         2.522
-step spread (%)                     schematic  0.6965        1.562          0.5324         1.034
+step spread (%)        at most 2    extracted  1.198         2.553          0.174          1.198
+step spread (%)                     schematic  0.0453        1.380          0.7201         0.2482
 =====================  ===========  =========  ============  =============  =============  =============
 
-The project's own rows hold the span to ±41.5 mV and the step spread (the mean step of codes 0 to 8 against codes 23 to 31) to 2%. The step spread is missed on the extracted core at ss_1p08V_110C and ff_1p32V_m40C after three recorded attempts. The schematic carries none of the core's wiring, so its steps are larger and the largest step misses 3 mV there. Over the 10 fixed-seed mismatch samples at tt_1p20V_27C the largest step is 2.862 to 2.921 mV extracted (3.083 to 3.141 mV schematic), and every sample is monotonic.
+The project's own rows hold the span to ±41.5 mV and the step spread (the mean step of codes 0 to 8 against codes 23 to 31) to 2%. The step spread is missed on the extracted core at ss_1p08V_110C after three recorded attempts. The largest step at ss_1p08V_110C and ss_1p08V_m40C, and the span's margin at ff_1p32V_m40C, are within 3% of their limits. The schematic carries none of the core's wiring, so its steps are larger and the largest step misses 3 mV there. Over the 10 fixed-seed mismatch samples at tt_1p20V_27C the largest step is 2.871 to 2.937 mV extracted (3.101 to 3.194 mV schematic), and every sample is monotonic.
 
 Offset
 ~~~~~~
@@ -207,17 +208,17 @@ Offset
 =======================================  ======  =========  ============  =============  =============  =============
 figure                                   limit   view       tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 =======================================  ======  =========  ============  =============  =============  =============
-offset after a trim search (mV)          ±3      extracted  -1.389        1.302          1.276          -1.181
-offset after a trim search (mV)                  schematic  1.534         -1.464         -1.474         1.504
-trim code found                                  extracted  17            16             16             17
-trim code found                                  schematic  15            16             16             15
-untrimmed offset (mV)                            extracted  2.79          2.66           2.70           2.90
-untrimmed offset (mV)                            schematic  0.02          0.02           0.04           0.02
-offset with the code found at 27 C (mV)          extracted  -1.39         1.29           1.27           -1.16
-offset with the code found at 27 C (mV)          schematic  1.53          -1.49          -1.50          -1.44
+offset after a trim search (mV)          ±3      extracted  -1.395        -1.492         1.268          -1.185
+offset after a trim search (mV)                  schematic  -1.487        -1.495         -1.502         -1.469
+trim code found                                  extracted  17            17             16             17
+trim code found                                  schematic  16            16             16             16
+untrimmed offset (mV)                            extracted  2.80          2.81           2.73           2.90
+untrimmed offset (mV)                            schematic  0.02          0.04           0.04           0.01
+offset with the code found at 27 C (mV)          extracted  -1.39         1.39           1.28           -1.17
+offset with the code found at 27 C (mV)          schematic  -1.49         -1.49          -1.51          -1.44
 =======================================  ======  =========  ============  =============  =============  =============
 
-The search is made in short mode at each corner, and the offset is the normal-mode input at which both comparators fire together. Over the 10 fixed-seed mismatch samples at tt_1p20V_27C the offset after trim is -1.216 to 1.349 mV extracted and -1.133 to 1.677 mV schematic. The stretch limit of ±1.5 mV is met on the extracted core at every corner and missed on the schematic at tt_1p20V_27C and ff_1p32V_m40C.
+The search is made in short mode at each corner, and the offset is the normal-mode input at which both comparators fire together. Over the 10 fixed-seed mismatch samples at tt_1p20V_27C the offset after trim is -1.333 to 0.777 mV extracted and -1.548 to 1.366 mV schematic. The stretch limit of ±1.5 mV is met on the extracted core at every corner, within 3% at ss_1p08V_110C, and missed on the schematic at ss_1p08V_m40C.
 
 Whole channel
 ~~~~~~~~~~~~~
@@ -229,16 +230,16 @@ figure                                     limit         view       tt_1p20V_27C
 =========================================  ============  =========  ============  =============  =============  =============
 staircase strictly increasing (1 yes)      1             extracted  1             1              1              1
 staircase strictly increasing (1 yes)                    schematic  1             1              1              1
-lowest staircase code                      at least 1    extracted  5             9              8              2
-lowest staircase code                                    schematic  7             11             10             4
-highest staircase code                     at most 62    extracted  42            38             39             44
-highest staircase code                                   schematic  41            37             38             43
+lowest staircase code                      at least 1    extracted  7             11             10             4
+lowest staircase code                                    schematic  9             13             12             7
+highest staircase code                     at most 62    extracted  40            36             37             42
+highest staircase code                                   schematic  38            35             36             40
 code at zero input                                       extracted  23            24             24             23
-code at zero input                                       schematic  24            24             24             24
-settling margin to the next edge (ns)      at least 0.5  extracted  2.691         1.088          0.6128         3.711
-settling margin to the next edge (ns)                    schematic  3.152         1.865          1.451          4.329
-supply power (mW)                          at most 1.5   extracted  1.445         1.132          1.065          1.795
-supply power (mW)                                        schematic  1.357         1.075          1.009          1.689
+code at zero input                                       schematic  24            24             24             23
+settling margin to the next edge (ns)      at least 0.5  extracted  3.194         1.575          1.215          4.176
+settling margin to the next edge (ns)                    schematic  3.906         2.182          1.870          4.785
+supply power (mW)                          at most 1.5   extracted  1.405         1.149          1.092          1.731
+supply power (mW)                                        schematic  1.319         1.076          1.019          1.647
 =========================================  ============  =========  ============  =============  =============  =============
 
 The power limit applies at tt_1p20V_27C alone. ``first`` matched the sign of the input at all 12 levels at every corner in both views. The staircase codes, for the force-mode check:
@@ -246,10 +247,10 @@ The power limit applies at tt_1p20V_27C alone. ``first`` matched the sign of the
 =============  ============================================  ============================================
 corner         extracted, -140 to +140 mV                    schematic, -140 to +140 mV
 =============  ============================================  ============================================
-tt_1p20V_27C   5 8 11 15 18 22 25 28 32 35 39 42             7 10 13 16 19 22 25 28 31 34 38 41
-ss_1p08V_110C  9 12 15 17 20 22 25 28 30 33 35 38            11 13 16 18 20 23 25 27 30 32 34 37
-ss_1p08V_m40C  8 11 14 17 19 22 25 28 31 33 36 39            10 13 15 18 20 23 25 28 30 33 35 38
-ff_1p32V_m40C  2 6 9 13 17 21 25 29 33 37 41 44              4 8 11 15 18 22 25 29 32 36 39 43
+tt_1p20V_27C   7 10 13 16 19 22 25 28 31 34 37 40            9 11 14 17 20 22 25 28 30 33 36 38
+ss_1p08V_110C  11 13 16 18 20 22 25 27 29 31 34 36           13 15 17 19 21 23 25 27 29 31 33 35
+ss_1p08V_m40C  10 12 15 17 20 22 25 27 30 32 34 37           12 14 16 18 20 23 25 27 29 31 34 36
+ff_1p32V_m40C  4 8 11 14 18 21 25 28 31 35 38 42             7 10 13 16 19 22 25 28 31 34 37 40
 =============  ============================================  ============================================
 
 Comparator and bias
@@ -258,13 +259,13 @@ Comparator and bias
 ==========================================  ===========  =========  ============  =============  =============  =============
 figure                                      limit        view       tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ==========================================  ===========  =========  ============  =============  =============  =============
-comparator delay (ns)                       at most 0.5  extracted  0.9346        1.063          1.108          0.7966
-comparator delay (ns)                                    schematic  0.6759        0.7591         0.7968         0.586
-bias overshoot after a 10% iref step (%)    at most 10   both       0.1115        0.4966         0.1547         0.1494
+comparator delay (ns)                       at most 0.5  extracted  0.9373        1.077          1.109          0.7994
+comparator delay (ns)                                    schematic  0.6781        0.7625         0.7982         0.5879
+bias overshoot after a 10% iref step (%)    at most 10   both       7.652         8.486          7.775          6.538
 iref pin voltage (V)                                     both       0.543         0.481          0.227          0.657
 ==========================================  ===========  =========  ============  =============  =============  =============
 
-The comparator delay is missed at every corner, and at typical against the project's own 0.35 ns, after three recorded attempts. The sampling deadline is held by the shorter reset pulse and the 24-stage replica instead (settling margin above). The sigma of comparator P's threshold over 30 fixed-seed mismatch samples at tt_1p20V_27C is 3.548 mV extracted and 3.142 mV schematic, against at most 4 mV.
+The comparator delay is missed at every corner, and at typical against the project's own 0.35 ns, after three recorded attempts. The sampling deadline is held by the reset at the end of the period and the 24-stage replica instead (settling margin above). The sigma of comparator P's threshold over 30 fixed-seed mismatch samples at tt_1p20V_27C is 3.282 mV extracted and 3.646 mV schematic, against at most 4 mV.
 
 Model
 ~~~~~
@@ -276,25 +277,25 @@ The model's ENOB is taken from 1024 conversions of a coherent full-scale sine of
 ==========================================  ===========  ============  =============  =============  =============
 figure                                      limit        tt_1p20V_27C  ss_1p08V_110C  ss_1p08V_m40C  ff_1p32V_m40C
 ==========================================  ===========  ============  =============  =============  =============
-ENOB (bit)                                  see below    5.273         4.866          5.056          5.307
-SINAD (dB)                                               33.51         31.06          32.20          33.71
-sine amplitude (codes)                                   20.34         15.32          16.72          23.46
-gain against the transistors (%)            at most 5    1.132         0.000          0.876          2.785
-model codes per mV                                       0.13503       0.10220        0.11071        0.15714
-transistor codes per mV                                  0.13352       0.10220        0.10975        0.15288
+ENOB (bit)                                  see below    5.158         4.708          4.795          5.331
+SINAD (dB)                                               32.81         30.11          30.62          33.85
+sine amplitude (codes)                                   17.72         13.32          14.59          20.57
+gain against the transistors (%)            at most 5    0.000         0.154          2.134          2.974
+model codes per mV                                       0.11786       0.08887        0.09863        0.13791
+transistor codes per mV                                  0.11786       0.08901        0.09657        0.13393
 conversions read late                                    0             0              0              0
-noise, .noise estimate (uV rms)                          682.5         800.2          589.8          587.3
-core gain (ps/mV)                                        10.166        10.691         11.654         9.548
-stage delay tau (ps)                                     74.88         104.68         104.45         60.67
-zero position (codes)                                    23.53         23.38          23.30          23.37
-comparator delay at zero input (ps)                      930           1058           1105           794
-trim step (mV)                                           2.824         2.882          2.905          2.752
-short-mode shift (mV)                                    0.993         0.985          0.961          0.982
-untrimmed offset (mV)                                    2.510         2.324          2.469          2.591
-core P's fire to the code settled (ps)                   2251          3170           3177           1787
+noise, .noise estimate (uV rms)                          682.6         800.0          589.9          587.6
+core gain (ps/mV)                                        10.118        10.685         11.631         9.503
+stage delay tau (ps)                                     85.46         119.58         119.38         69.23
+zero position (codes)                                    23.19         23.58          23.51          23.42
+comparator delay at zero input (ps)                      933           1061           1106           796
+trim step (mV)                                           2.838         2.896          2.910          2.766
+short-mode shift (mV)                                    0.955         0.945          0.921          0.877
+untrimmed offset (mV)                                    2.577         2.563          2.506          2.695
+core P's fire to the code settled (ps)                   2561          3660           3668           2096
 ==========================================  ===========  ============  =============  =============  =============
 
-The ENOB limit is 4.8 bits at tt_1p20V_27C and 3.8 bits at every corner. The stretch limit of 5.5 bits at typical is missed, because about ±20 codes for the full-scale input leave quantization alone near 5.3 bits. The remaining gain difference comes from the stage delay, which the model takes over the taps that the start edge passes before the samplers' clock, and which is 1.6 to 3% shorter than the delay implied by the chain's code slope.
+The ENOB limit is 4.8 bits at tt_1p20V_27C and 3.8 bits at every corner. The stretch limit of 5.5 bits at typical is missed, because about ±18 codes for the full-scale input leave quantization alone near 5.2 bits. The gain difference comes from the stage delay, which the model takes over the taps that the start edge passes before the samplers' clock, and which is 0.4 to 2.4% shorter than the delay implied by the chain's code slope and the core gain.
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise, input-referred, and not a simulation of the clocked channel. It adds the comparator's output noise at its crossing point, integrated from 100 kHz to 100 GHz and divided by its low-frequency gain, and the ramp source's current noise integrated on the ramp node over the ramp time, for each side. The estimate exceeds the plan's budget of 0.7 mV at ss_1p08V_110C. The model draws a seeded normal sample of it for each side and conversion.
 

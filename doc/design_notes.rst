@@ -181,6 +181,9 @@ Pull-up on outn during reset, tried and dropped
 Unused start-tree leaves, kept
    Removing the start tree's unloaded leaves saved 35 uW, but the tree mismatch rose from 6.2 to 7.2 ps at typical, and it was already 9.9 ps at ss_1p08V_110C. The trees stay identical.
 
+Line wiring from the planned floorplan
+   The tdc's netlist carried no wiring on any net, although it holds the channel's longest nets, draws about 40% of its power and sets the sampling deadline. ``scripts/tdc_netlist.tcl`` now puts a capacitor on every tap, replica node, splitter output, tree branch, trunk and leaf, and on the reset line and vbl, sized from the planned row of 88 stage columns at a 5 um pitch and the flow platform's capacitance per um of Metal2 and Metal3: 1.18 fF on each tap and replica rail, 7.8 fF on each leaf, 59 fF on each trunk and 89 fF on the reset line. The tdc bench's tau rose from 75.5 to 87.2 ps at tt_1p20V_27C and from 105.1 to 121.3 ps at ss_1p08V_m40C, and its stop path from 2.87 to 3.33 ns there (``signoff sim signoff/intvtc.toml tdc --corner tt_1p20V_27C,ss_1p08V_m40C`` on commits d4d0d1f and f0144e1). The 1.18 fF on a tap thus weighs about 15% of the stage's load, more than the plan's 11 fF of devices a tap would give. The chain bench on the extracted core then read 1.519 mW at tt_1p20V_27C against the specification's 1.5 mW, and a settling margin of 0.047 ns at ss_1p08V_m40C against the project's 0.5 ns (commit f0144e1). Both are mended by the reset at the end of the period (Clock generator).
+
 Clock generator
 ---------------
 
@@ -201,6 +204,9 @@ Reset load three times the first estimate
 
 Reset pulse cut for the sampling deadline
    At ss_1p08V_m40C the reset ended 1.76 ns after the clock edge, which left the code of a full-scale conversion settling past the next edge (see the whole channel). The ramps need far less. A local copy of the vtc bench, not kept in the project, whose input alternated between +150 and -150 mV showed both ramps within a few microvolts of each other when they restarted, and cutting the resistor from 66 um to 44 um (34 to 23 kohm) moved its firing-time differences by at most 0.3 ps at the four corners. The pulse now lasts 0.87 ns at typical, 1.05 ns at ss_1p08V_110C, 1.15 ns at ss_1p08V_m40C and 0.74 ns at ff_1p32V_m40C (``clock_gen.reset_ns``), and the plate gap still follows its end by 0.11 to 0.27 ns (``clock_gen.gap_ns``), both from ``signoff sim signoff/intvtc.toml clock_gen`` at each corner on commit 3c8ee7a. The vtc, trim and offset rows hold at every corner on the same cells (the offset bench without its mismatch samples, which were not run). The shorter pulse takes 0.13 mV off ``trim.high_mv`` at ss_1p08V_110C (41.67 to 41.54 mV) and 0.09 mV off the low end, because the lift in picoseconds falls by 0.2% while the gain rises by 0.1%.
+
+Reset at the end of the period
+   The one-shot reset after each rising edge held the ramps until 0.85 to 1.39 ns after the edge (``chain.reset_end_ns`` under the whole channel, Replica of 24 stages), and the line, once the samplers had been clocked, ran on towards its end, so each stage past the code charged its taps' wiring for nothing. With the line's wiring this left the power and settling rows missed. The reset is now a latch in the clock generator. The tdc raises ``done`` from the stop tree's first leaf through two inverters (the same first inverter loads the start tree's leaf), the latch is set by ``done`` only while clk is low, and the rising edge clears it. The ramps are therefore released 0.14 to 0.31 ns after the edge (``clock_gen.reset_end_ns``), the line is cleared once the code is held, and the samplers hold the code through the reset as they held it through the pulse. Every bench that holds the core without the tdc stands in for ``done`` with a pulse 8 ns after each edge, high from the start so that the first conversion follows a reset, and moves its inputs and trim bits 0.6 ns before the edge, inside the reset. The chain bench on the extracted core then read 1.405 mW at tt_1p20V_27C and a settling margin of 1.21 ns at ss_1p08V_m40C (commit d24f972), and every row holds where it held before, in ``make signoff`` on a clean clone of commit 176072c (README). The comparator's delay, a listed miss, moved by at most 0.014 ns, and the trim's step spread now misses at ss_1p08V_110C alone (2.55%). This was the first attempt at both rows. The clock generator and the benches' stand-ins follow an earlier working copy that was not landed, without its over-range deadline. The latch starts no reset until ``done`` rises, so a conversion in which core P fires after the period has ended also delays the next conversion's reset. Inputs beyond the range were not simulated with this reset.
 
 Arbiter
 -------

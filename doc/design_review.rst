@@ -132,3 +132,8 @@ The first cut was read again after it had landed, from its netlists and from run
      - moderate (bias_stability)
      - The bias bench loads every line as the channel does. The second ramp core slows the vbp pole, and the overshoot rises to 6.54 to 8.49% over the four corners (``signoff sim signoff/intvtc.toml bias --samples 0`` on commit 64fc0a2), within the row, so the bias block is unchanged.
      - bias_stability at every corner on the bias bench with the channel's loads (``bias.overshoot_pct``)
+   * - W1
+     - The tdc had no wiring. Estimated wiring gave 1.519 mW at typical, 0.047 ns margin at ss_1p08V_m40C.
+     - serious (power, settle_margin)
+     - Wiring in the tdc's generator. The tdc's done starts the reset.
+     - chain bench, power and settle_margin

@@ -18,7 +18,7 @@ The tester releases rst_n 1 ns after edge 1 and holds start high across edge 3, 
 Results
 -------
 
-From ``make trim-loop`` on commit 761ecca. The offset bench's figures on the extracted core, from the CI run of commit 77a65af in the README, are given beside them. The search found the same code as the offset bench at every corner.
+From ``make trim-loop`` on commit 761ecca. That commit predates the tdc's estimated wiring and the reset at the end of the period, and the trim loop has not been run again since, so the figures below are of the earlier channel. The offset bench's figures on the extracted core of that channel, from the CI run of commit 77a65af, are given beside them. The search found the same code as the offset bench at every corner.
 
 ==============  ==========  ========  ==========  ===========  ===============  ==================
 corner          trim_code   sdo_code  trimmed_mv  offset code  offset trimmed   ngspice time (s)

@@ -102,7 +102,7 @@ The planted fault ``tests/faults/highest_code_first_one.patch`` turns the search
 Results
 -------
 
-The fsm figures are from ``signoff sim signoff/intvtc.toml fsm`` on commit 5b5a5de, whose model carries the parameter set of the model bench at tt_1p20V_27C. The flow figures are from ``tclsh flow/run.tcl``, the first step of ``make trim-loop``, on commit 761ecca, which has the same RTL, SDC and flow settings. ``signoff sim signoff/intvtc.toml flow`` on commit 1e18072, with the same RTL, SDC and flow settings, printed the same values.
+The fsm figures are from run E of the datasheet (``make signoff`` in a clean clone of commit 176072c), whose model carries the parameter set of the model bench at tt_1p20V_27C on the channel with the tdc's wiring and the reset at the end of the period. The flow figures are from ``tclsh flow/run.tcl``, the first step of ``make trim-loop``, on commit 761ecca, which has the same RTL, SDC and flow settings. ``signoff sim signoff/intvtc.toml flow`` on commit 1e18072, with the same RTL, SDC and flow settings, printed the same values.
 
 =============================  =======  =============
 figure                         limit    value
@@ -116,4 +116,4 @@ flow.hold_slack_fast_ns        min 0    0.1369
 flow.route_violations          0        0
 =============================  =======  =============
 
-The model's trim step measured by the testbench was 2.822 mV and its noise 0.68 mV rms, so the tolerance on the remaining null was 3.46 mV. Over the sweep the remaining nulls ran from -2.60 to +1.66 mV with a mean of -0.49 mV. They lean to one side because the model's half unit lifts 0.99 mV where half a step is 1.41 mV. The fsm bench took 92 s of wall time and the flow 59 s with NUM_CORES = 2. The second step of ``make trim-loop`` runs the same testbench on the flow's ``6_final.v`` with the kit's cell models. On commit 761ecca, with the model's first cut (0.3 mV of noise), it also gave 0 failures and 0 unknown outputs.
+The model's trim step measured by the testbench was 2.848 mV and its noise 0.68 mV rms, so the tolerance on the remaining null was 3.47 mV. Over the sweep the remaining nulls ran from -2.85 to +1.76 mV with a mean of -0.43 mV. They lean to one side because the model's half unit lifts 0.95 mV where half a step is 1.42 mV. The fsm bench took 109 s of wall time in that run and the flow 59 s with NUM_CORES = 2. The second step of ``make trim-loop`` runs the same testbench on the flow's ``6_final.v`` with the kit's cell models. On commit 761ecca, with the model's first cut (0.3 mV of noise), it also gave 0 failures and 0 unknown outputs.

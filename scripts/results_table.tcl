@@ -110,6 +110,20 @@ proc within {limit value} {
     return 1
 }
 
+# a met figure within 3% of a bound, which the table names; figures without a unit (codes and
+# yes/no rows) are counted in whole steps and left out
+proc near {limit values row where} {
+    if {[dict get $::units $row] eq "" || ![dict exists $values $row]} { return 0 }
+    foreach {place value} [dict get $values $row] {
+        if {$place ne $where} continue
+        foreach key {min max} {
+            set bound [dict get $limit $key]
+            if {$bound ne "" && $bound != 0 && abs($value - $bound) < 0.03 * abs($bound)} { return 1 }
+        }
+    }
+    return 0
+}
+
 # met or missed in one view, over every value at that place
 proc status {limit values row where} {
     if {![dict exists $values $row]} { return "not run" }
@@ -156,7 +170,9 @@ foreach row $order {
     foreach where $places {
         set verdict [status $limit $extracted $row $where]
         set on_schematic [status $limit $schematic $row $where]
-        if {$verdict eq "missed" && [dict get $limit stretch]} {
+        if {$verdict eq "met" && [near $limit $extracted $row $where]} {
+            set verdict "met, within 3% of the limit"
+        } elseif {$verdict eq "missed" && [dict get $limit stretch]} {
             set verdict "missed (stretch, gates nothing)"
         } elseif {$verdict eq "missed" && $row in $pending} {
             set verdict "missed, on signoff/pending"
