@@ -37,8 +37,8 @@ frcp, frcn  input      force inputs, selected in force mode
 tmode[1:0]  input      test mode (see Test modes)
 trim[4:0]   input      trim code, static while converting
 clk         input      100 MHz, 50% duty
-code[62:0]  output     thermometer code, captured at the next rising clock edge
-first       output     1 when core P fired first, with the same timing as code
+code[62:0]  output     thermometer code, captured at the next rising clock edge, 3 fF load each
+first       output     1 when core P fired first, with the same timing and load as code
 ==========  =========  ================================================================================
 
 The trim-search logic, which sits between the tester and the channel's test pins:
@@ -119,7 +119,7 @@ The input mux is under 300 ohm in every mode (``input_mux.ron_ohm`` from 34.5 oh
 Trim
 ----
 
-Core N's array lifts its ramp by vref times the selected share of the ramp node's capacitance, while core P's lift stays at 15.5 units. In normal mode the input-referred offset therefore moves by (trim - 15.5) steps, and the shift rises with the code. The mean step over the 31 steps is 2.75 to 2.88 mV at the four corners (run E). Because the step is a capacitor ratio times vref, it moves little with supply, temperature and process. In short mode core N's half unit is added, so a search on ``first`` flips before the normal-mode null. The shift between the two modes is 0.88 to 0.95 mV at the four corners (``model.trim_half_mv``, run E), about a third of a step rather than the half step that the unit's area gives, so the search lands between a third of a step below and two thirds of a step above the null. The offset left after trim is within 1.5 mV at every corner (Offset).
+Core N's array lifts its ramp by vref times the selected share of the ramp node's capacitance, while core P's lift stays at 15.5 units. In normal mode the input-referred offset therefore moves by (trim - 15.5) steps, and the shift rises with the code. The mean step over the 31 steps is 2.75 to 2.88 mV at the four corners (run E). Because the step is a capacitor ratio times vref, it moves little with supply, temperature and process. In short mode core N's half unit is added, so a search on ``first`` flips before the normal-mode null. The shift between the two modes is 0.88 to 0.95 mV at the four corners when it is read at trim code 0 on the second short-mode conversion (``model.trim_half_mv``, run E). At code 0, core P's 15.5 units against core N's 0.5 make that reading follow vref, which the comparators' kickback moves in short mode. Near the codes where the search flips, the shift is larger, close to the half step that the unit's area gives, so the search lands about half a step either side of the null. The offset left after trim is within 1.5 mV at every corner (Offset).
 
 .. image:: trim_shifts.png
 
@@ -129,7 +129,7 @@ Tester procedure
 ----------------
 
 Power-up
-   vdd, vref at 0.25 V and the 10 uA reference current are applied, and the clock is run at 100 MHz. The benches start from the operating point with every source on, so the settling time after power-up has not been simulated. The first conversion after start-up is discarded, as in the benches.
+   vdd, vref at 0.25 V and the 10 uA reference current are applied, and the clock is run at 100 MHz. Conversions read wrong after power-up until the ramp cascodes' bias vbc has reached its operating point. vbc is decoupled to vdd by about 5 pF, so it starts at the supply, and only the 2.5 uA of its bias branch pulls it down. Until then the cascodes starve the ramp sources and the ramps run slow. At 2.5 uA into about 5 pF this takes well over a microsecond, and the tester waits for it before a trim search or any conversion that is read.
 
 Trim search through the logic
    The logic's tmode and trim outputs are connected to the channel, and the channel's first to the logic. rst_n is pulsed low, which sets tmode to 00 and trim to 16, then start is raised. The logic sets tmode to short and binary-searches trim[4:0] MSB first on ``first``. Each trial code is held for five clock cycles. The conversion that ran on the old code and the first one on the new code are skipped, and the majority of the next three decides the bit. The result is the lowest code with first = 0 (core N no longer behind). At the 25th rising edge after the one that took start, the logic returns tmode to 00 with the result on trim and raises done. sdo then gives trim[4] at the first edge that reads done high and trim[3] to trim[0] at the four edges after it, and 0 from then on. doc/trim_search.rst describes the logic and its timing.
@@ -151,8 +151,8 @@ Each figure comes from one of these runs:
 =====  ======================================================================================  ==========
 run    command                                                                                 view
 =====  ======================================================================================  ==========
-E      ``make signoff`` (``signoff run`` on each configuration in ``signoff/``) in a clean      extracted,
-       clone of commit 176072c with an empty HOME                                              model,
+E      ``make signoff`` (``signoff run`` on each configuration in ``signoff/``)                extracted,
+       in a clean clone of commit 176072c with an empty HOME                                   model,
                                                                                                logic
 S      ``signoff sim signoff/intvtc.toml bias vtc comparator comparator_threshold trim         schematic
        offset chain clock_gen --schematic -j 6`` on commit d24f972, the same circuits
@@ -242,7 +242,7 @@ supply power (mW)                          at most 1.5   extracted  1.405       
 supply power (mW)                                        schematic  1.319         1.076          1.019          1.647
 =========================================  ============  =========  ============  =============  =============  =============
 
-The power limit applies at tt_1p20V_27C alone. ``first`` matched the sign of the input at all 12 levels at every corner in both views. The staircase codes, for the force-mode check:
+Each of code[62:0] and ``first`` is loaded with 3 fF, as in the chain bench, and the settling margin and the power hold at that load. The power limit applies at tt_1p20V_27C alone. ``first`` matched the sign of the input at all 12 levels at every corner in both views. The staircase codes, for the force-mode check:
 
 =============  ============================================  ============================================
 corner         extracted, -140 to +140 mV                    schematic, -140 to +140 mV
@@ -270,7 +270,7 @@ The comparator delay is missed at every corner, and at typical against the proje
 Model
 ~~~~~
 
-model/intvtc_model.sv is a real-number SystemVerilog model of the channel for system simulation in Icarus. It has the channel's pins, with the analog pins as real ports in volts, and the channel's timing: the code and ``first`` of the conversion started at one rising edge change when they settle, and a conversion that would settle after the next rising edge is read there as the previous code. Its parameters are taken at each corner by the model bench from block simulations of the extracted core and the schematic blocks: the core's transfer with its curvature and each comparator's delay against the input level (the vtc deck), the weight of each trim bit and the shift of short mode (``benches/trim_bits.sp``), the line's stage delay and zero position (``benches/line.sp``), and the input-referred noise (``benches/noise.sp``). The module's defaults are the parameter set at tt_1p20V_27C.
+model/intvtc_model.sv is a real-number SystemVerilog model of the channel for system simulation in Icarus. It has the channel's pins, with the analog pins as real ports in volts, and the channel's timing: the code and ``first`` of the conversion started at one rising edge change when they settle, and a conversion that would settle after the next rising edge is read there as the previous code. Its parameters are taken at each corner by the model bench from block simulations of the extracted core and the schematic blocks: the core's transfer with its curvature and each comparator's delay against the input level (the vtc deck), the weight of each trim bit and the shift of short mode, the latter read at code 0 on the second short-mode conversion as under Trim (``benches/trim_bits.sp``), the line's stage delay and zero position (``benches/line.sp``), and the input-referred noise (``benches/noise.sp``). The module's defaults are the parameter set at tt_1p20V_27C.
 
 The model's ENOB is taken from 1024 conversions of a coherent full-scale sine of 103 cycles (10.06 MHz, ±150 mV differential) by a least-squares sine fit. Its conversion gain is compared with a whole-channel transistor run of the chain deck, made by the same bench at the same corner, as the absolute difference of the least-squares codes per mV over the 12-level staircase.
 

@@ -567,5 +567,5 @@ Line delay read after the samplers' clock
 Short mode leaves charge on vref
    In a first trim deck of the model bench, which read code 0 in short mode before the single bits, code 1 read 2.9 ps late and the smallest trim bit came out at 3.17 mV instead of 2.88 mV (``signoff sim signoff/intvtc.toml model --corner tt_1p20V_27C`` on that first cut, with the circuits of commit 4bf5320). In short mode both comparators' inputs hang on vref, whose 30 pF behind 1 kohm holds their kickback for about three conversions. ``benches/trim_bits.sp`` now reads short mode last, on its second conversion, as the offset bench's search does.
 
-Short mode shifts core N by 0.35 of a step
-   The plan puts core N's half unit on vref in short mode only, so that the search flips half a step before the normal-mode null. The model bench's trim deck reads short mode at code 0 0.96 to 0.99 mV above normal mode at the four corners (``model.trim_half_mv``, ``signoff sim signoff/intvtc.toml model`` at the four corners on commit d4fb806), where the half unit's share of the ramp node would give about 1.4 mV. That figure holds everything that differs between the two modes (the half unit, the input mux's path and the comparators' kickback on vref), and it was not split further. The search therefore lands 0.35 of a step below to 0.65 of a step above the normal-mode null, not within half a step either way. On the transistors the offset after trim stays within 1.4 mV at the four corners and over the 10 fixed-seed samples (offset bench), and the synthesized search leaves -1.40 to +1.25 mV (doc/trim_loop.rst). The model takes the measured shift, so the fsm bench's sweep leaves -2.60 to +1.66 mV with the model's noise, inside its tolerance of half a step plus three times that noise.
+Short-mode shift read at code 0
+   The plan puts core N's half unit on vref in short mode only, so that the search flips half a step before the normal-mode null. The model bench's trim deck reads short mode at code 0 0.96 to 0.99 mV above normal mode at the four corners (``model.trim_half_mv``, ``signoff sim signoff/intvtc.toml model`` at the four corners on commit d4fb806), where the half unit's share of the ramp node would give about 1.4 mV. That figure holds everything that differs between the two modes (the half unit, the input mux's path and the comparators' kickback on vref), and it was not split further. It is read at code 0, where core P's 15.5 units against core N's 0.5 make it follow vref and the kickback on it, and near the codes where the search flips the shift is larger, close to the half step that the unit's area gives. On the transistors the offset after trim stays within 1.4 mV at the four corners and over the 10 fixed-seed samples (offset bench), and the synthesized search leaves -1.40 to +1.25 mV (doc/trim_loop.rst). The model takes the measured shift, so the fsm bench's sweep leaves -2.60 to +1.66 mV with the model's noise, inside its tolerance of half a step plus three times that noise.

@@ -137,3 +137,8 @@ The first cut was read again after it had landed, from its netlists and from run
      - serious (power, settle_margin)
      - Wiring in the tdc's generator. The tdc's done starts the reset.
      - chain bench, power and settle_margin
+   * - W2
+     - The datasheet discarded one conversion after power-up, read the short-mode shift at code 0 as a third of a step, and gave no output load.
+     - moderate (datasheet)
+     - Wait for vbc, the shift's conditions, 3 fF a pin.
+     - datasheet text
