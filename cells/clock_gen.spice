@@ -8,7 +8,8 @@
 xm1 clockb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm2 clockb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
-* set only while clk is low, so a done that outlives the reset cannot start it again
+* set only while clk is low, so a done that outlives the reset cannot start it again.
+* the nmos pair is stacked, so it is twice the width of the pull-ups
 xm3 setb clockb set_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm4 set_stack done vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm5 setb clockb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -44,13 +45,15 @@ xm24 gap1 hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm25 plate_gap gap1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm26 plate_gap gap1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* plate gate, low from one gate ahead of rst until the gap has passed
+* plate gate, low from one gate ahead of rst until the gap has passed. the pull-ups are in series,
+* so 8u each for the plates' rise at the end of the gap
 xm27 plate_early hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xm28 plate_early plate_gap vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xm29 plate_early hold plate_series vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xm30 plate_series plate_gap vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* an always-on pass gate stands in for an inverter so that plate and plateb both see two stages
+* an always-on pass gate stands in for an inverter so that plate and plateb both see two stages.
+* plateb_early drives the 16u of the plate driver's gates
 xm31 plateb_early plate_early vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm32 plateb_early plate_early vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm33 plate_pass vdd plate_early vss sg13_lv_nmos w=1.5u l=0.13u ng=1

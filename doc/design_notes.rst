@@ -208,6 +208,9 @@ Reset pulse cut for the sampling deadline
 Reset at the end of the period
    The one-shot reset after each rising edge held the ramps until 0.85 to 1.39 ns after the edge (``chain.reset_end_ns`` under the whole channel, Replica of 24 stages), and the line, once the samplers had been clocked, ran on towards its end, so each stage past the code charged its taps' wiring for nothing. With the line's wiring this left the power and settling rows missed. The reset is now a latch in the clock generator. The tdc raises ``done`` from the stop tree's first leaf through two inverters (the same first inverter loads the start tree's leaf), the latch is set by ``done`` only while clk is low, and the rising edge clears it. The ramps are therefore released 0.14 to 0.31 ns after the edge (``clock_gen.reset_end_ns``), the line is cleared once the code is held, and the samplers hold the code through the reset as they held it through the pulse. Every bench that holds the core without the tdc stands in for ``done`` with a pulse 8 ns after each edge, high from the start so that the first conversion follows a reset, and moves its inputs and trim bits 0.6 ns before the edge, inside the reset. The chain bench on the extracted core then read 1.405 mW at tt_1p20V_27C and a settling margin of 1.21 ns at ss_1p08V_m40C (commit d24f972), and every row holds where it held before, in ``make signoff`` on a clean clone of commit 176072c (README). The comparator's delay, a listed miss, moved by at most 0.014 ns, and the trim's step spread now misses at ss_1p08V_110C alone (2.55%). This was the first attempt at both rows. The clock generator and the benches' stand-ins follow an earlier working copy that was not landed, without its over-range deadline. The latch starts no reset until ``done`` rises, so a conversion in which core P fires after the period has ended also delays the next conversion's reset. Inputs beyond the range were not simulated with this reset.
 
+Failures of the latch-driven reset in the earlier working copy
+   The working copy that the reset follows met three failures on its way, recorded here from its own runs, whose commits were not landed. Its first latch-driven clock generator timed the plate gap with two inverters of 0.3 um channels, which gave 0.48 ns between the reset's end and the plates at ss_1p08V_m40C against the plan's 0.1 to 0.3 ns. The gap stages got short channels and the plate pull-up 10 um, and the gap is now 0.11 to 0.28 ns (``clock_gen.gap_ns`` in the schematic run of commit d24f972). Its first trim deck held the bench's ``done`` low before the first edge, so the warm-up conversion started without a reset, and the largest step read 3.019 mV at ss_1p08V_m40C. Every bench's stand-in is now high from the start, and the largest step is 2.956 mV there (run X of the README). Its offset bench read ``pfirst`` 9.5 ns after each edge, after the bench's ``done`` had started the reset and cleared the arbiter, so every search ended at code 0. It now reads ``pfirst`` 7.5 ns after the edge.
+
 Arbiter
 -------
 

@@ -142,3 +142,8 @@ The first cut was read again after it had landed, from its netlists and from run
      - moderate (datasheet)
      - Wait for vbc, the shift's conditions, 3 fF a pin.
      - datasheet text
+   * - D5
+     - A fresh clone with an empty HOME, running ``make chain`` first, stopped at once: build/layout/vtc_core.gds was missing, since only ``make layout`` drew it.
+     - serious (the README's main command)
+     - The GDS is a file target that every simulating target depends on.
+     - ``make chain`` in a fresh clone with an empty HOME

@@ -15,7 +15,7 @@ intvtc is a 100 MS/s voltage-to-time converter channel for on-die supply-droop s
  clk   --> clock_gen: rst, plate <-- done from the tdc
 ```
 
-Each rising clock edge ends the reset and starts a conversion. The ramps are released 0.14 to 0.31 ns after the edge, each rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 24 stages, clocks the samplers, so the code sits near 24 at zero input and rises with the input. The replica is seven stages shorter than the middle of the line, and each comparator pulls its output low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`. Once the stop tree has clocked the samplers, the tdc raises `done`, and the clock generator starts the reset from it while clk is low. The reset clears both ramp capacitors, the comparators, the line and the trim plates until the next rising edge, and the samplers hold the code through it.
+Each rising clock edge ends the reset and starts a conversion. The ramps are released 0.15 to 0.34 ns after the edge (`chain.reset_end_ns`), each rises at I/Ctot, about 100 mV/ns, and the selected trim plates move to vref 0.1 to 0.3 ns later. Each comparator fires when its ramp crosses its input, so the firing times differ by G (vinp - vinn) with G about 10 ps/mV. Core N's edge starts the delay line and core P's edge, delayed by a replica of 24 stages, clocks the samplers, so the code sits near 24 at zero input and rises with the input. The replica is seven stages shorter than the middle of the line, and each comparator pulls its output low during reset, to keep the sampling deadline at the slow corners (doc/design_notes.rst). The arbiter records which core fired first, and a 64th sampler holds it as `first`. Once the stop tree has clocked the samplers, the tdc raises `done`, and the clock generator starts the reset from it while clk is low. The reset clears both ramp capacitors, the comparators, the line and the trim plates until the next rising edge, and the samplers hold the code through it.
 
 The line is not drawn yet, so the tdc's netlist carries estimated wiring on every net, sized from the line's planned floorplan (one row of 88 stage columns at a 5 um pitch, scripts/tdc_netlist.tcl), and every bench that holds the tdc simulates it.
 
@@ -214,13 +214,14 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Running
 
-Each command does its own set-up on a fresh machine of this kind.
+Each command does its own set-up on a fresh machine of this kind. Every command that simulates the channel or reads the drawn core first draws the core into build/layout/vtc_core.gds when that file is missing or older than a script in layout/ or the kit's Magic files.
 
 | command | what it does |
 |---|---|
 | `make chain` | the whole channel at tt_1p20V_27C: one warm-up conversion, the 12-level staircase from -140 to +140 mV and a zero-input conversion, printing each code (`code_1` to `code_12`, `code_13` at zero input), `first` and the supply power |
+| `make layout` | draws the core again into build/layout/vtc_core.gds, whether or not it is up to date |
 | `bash .ci/run` | installs what is missing, draws the core (`make layout`), runs the measurement tests (`make test`), prints the pending list, then `signoff run` on each configuration in `signoff/` (`make signoff`) |
-| `make plots RUN=DIR` | draws doc/transfer.png, doc/transfer_residual.png, doc/trim_shifts.png and doc/model_spectrum.png from the data files of a spec run folder (default build/signoff/intvtc/spec), and doc/vtc_core.png from build/layout/vtc_core.gds; a missing file fails |
+| `make plots RUN=DIR` | draws doc/transfer.png, doc/transfer_residual.png, doc/trim_shifts.png and doc/model_spectrum.png from the data files of a spec run folder (default build/signoff/intvtc/spec), and doc/vtc_core.png from build/layout/vtc_core.gds; a missing data file fails |
 | `make trim-loop` | outside CI: the flow, the fsm bench on the flow's netlist, then the synthesized search against the whole transistor channel at the four corners, two at a time (about 47 minutes, doc/trim_loop.rst) |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners (doc/crossings.rst) |
 
